@@ -1,0 +1,52 @@
+SHELL := /bin/bash
+VENV := build/venv
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+CONFIGS := $(filter-out %.limits.toml %.inc.toml,$(wildcard signoff/*.toml))
+BENCH ?= channel
+CORNER ?= tt
+
+.PHONY: all setup channel bench test pytest signoff pending plots clean
+
+all: test
+
+# PYTHON
+$(VENV)/done: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+setup: $(VENV)/done
+	@command -v ngspice >/dev/null || { echo "ngspice is not installed"; exit 1; }
+	@command -v signoff >/dev/null || { echo "signoff is not installed; the channel is judged only by it"; exit 1; }
+
+# CHANNEL AT TYPICAL
+channel: setup
+	signoff sim signoff/channel.toml channel --corner tt
+
+bench: setup
+	signoff sim signoff/channel.toml $(BENCH) --corner $(CORNER)
+
+# TESTS AND SIGN-OFF
+test: pytest signoff pending
+
+pytest: setup
+	python3 -m pytest -q tests
+
+signoff: setup
+	@for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || exit $$?; \
+	done
+
+pending:
+	@echo "== open items (signoff/pending)"
+	@cat signoff/pending
+
+# DATASHEET PLOTS
+plots: setup
+	for bench in tia_ac channel linearity; do signoff sim signoff/channel.toml $$bench --corner tt || exit 1; done
+	python3 -m measure.plots
+
+clean:
+	rm -rf build
