@@ -23,5 +23,5 @@ Clogic tpulse 0 50f
 Vclamp clamp 0 3.3
 Dlow 0 anode clamp_diode
 Dhigh anode clamp clamp_diode
-.model clamp_diode d is=1e-15 cjo=0
+.model clamp_diode d is=1e-15 rs=10 cjo=0
 .ends

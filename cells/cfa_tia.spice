@@ -7,6 +7,8 @@ xmp1 vss vref gn gn sg13_hv_pmos w=28.8u l=0.5u ng=6            ; 250 uA, width 
 xmp1b gn vbp vdd vdd sg13_hv_pmos w=250u l=1u ng=25             ; 25 bias units
 xmn2 dn gn anode vss sg13_hv_nmos w=80u l=0.5u ng=16            ; 650 uA, sets input resistance
 xmp2 dp gp anode anode sg13_hv_pmos w=160u l=0.5u ng=32         ; 650 uA, own well at anode
+xcgn anode gn cap_cmim w=18u l=18u                              ; 0.49 pF, keeps xmn2 on through a fast anode jump
+xcgp anode gp cap_cmim w=18u l=18u                              ; 0.49 pF, same for xmp2
 
 * TOP MIRROR
 * The input side is a low-voltage cascode (gate on the cascode drain), so both
@@ -26,20 +28,20 @@ xmb4 hiz vcn yb vss sg13_hv_nmos w=240u l=1u ng=48
 * In the high range the free plate of xccl is held at vref, which is also the
 * DC level of hiz (the two diamonds skew in opposite directions), so a range
 * change moves almost no charge.
-xcc hiz vss cap_cmim w=16u l=16u                                ; 0.39 pF, 117 MHz in the high range
-xccl cfree vss cap_cmim w=42u l=42u                             ; 2.7 pF added in the low range
+xcc hiz vss cap_cmim w=18u l=18u                                ; 0.49 pF, 150 MHz in the high range
+xccl cfree vss cap_cmim w=47u l=47u                             ; 3.3 pF added in the low range
 xsn3 hiz rb cfree vss sg13_hv_nmos w=60u l=0.45u ng=12          ; 37 ohm, zero above 1 GHz
 xsp3 hiz rh cfree cfree sg13_hv_pmos w=45u l=0.4u ng=9          ; equal charge with xsn3
 xsn4 vref rh cfree vss sg13_hv_nmos w=2u l=0.45u ng=1           ; hold switch, small charge into vref
 xsp4 vref rb cfree cfree sg13_hv_pmos w=1.5u l=0.4u ng=1
 
 * OUTPUT BUFFER
-xmn3 vdd hiz on vss sg13_hv_nmos w=12u l=0.5u ng=2              ; 140 uA
+xmn3 vdd hiz on vss sg13_hv_nmos w=24u l=0.5u ng=4              ; 140 uA, Vgs matches xmp4
 xmn3b on vbn vss vss sg13_hv_nmos w=60u l=1u ng=15              ; 15 bias units
-xmp3 vss hiz op op sg13_hv_pmos w=24u l=0.5u ng=4               ; 150 uA
+xmp3 vss hiz op op sg13_hv_pmos w=19u l=0.5u ng=4               ; 150 uA, Vsg matches xmn4
 xmp3b op vbp vdd vdd sg13_hv_pmos w=150u l=1u ng=15             ; 15 bias units
-xmn4 vdd op vout vss sg13_hv_nmos w=66u l=0.5u ng=12            ; 330 uA, Vgs matches xmp3 so hiz idles at vout
-xmp4 vss on vout vout sg13_hv_pmos w=78u l=0.5u ng=12           ; 330 uA, Vsg matches xmn3
+xmn4 vdd op vout vss sg13_hv_nmos w=88u l=0.5u ng=16            ; 700 uA, Vgs matches xmp3 so hiz idles at vout
+xmp4 vss on vout vout sg13_hv_pmos w=260u l=0.5u ng=40          ; 700 uA, low overdrive keeps the sinking gm up
 
 * FEEDBACK
 * Each path is rppd plus its gate at tt: 2 x 981.6 + 36.7 = 2000 ohm and

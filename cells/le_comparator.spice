@@ -35,21 +35,24 @@ xmidin2 midp pren midtail vss sg13_hv_nmos w=10u l=0.45u ng=2
 xmidload1 midn midn vdd vdd sg13_hv_pmos w=4u l=0.4u ng=1
 xmidload2 midp midp vdd vdd sg13_hv_pmos w=4u l=0.4u ng=1
 
+* HYSTERESIS
+* While tpulse is high a small current is taken from midn, which holds the
+* output until vin comes back above the threshold by a few mV. It is off at
+* idle, so the set point is not moved and nothing loads decide.
+xhytail hytail vbn vss vss sg13_hv_nmos w=1u l=4u ng=1           ; 1/16 of a unit, about 0.6 uA
+xhy1 midn tpulse hytail vss sg13_hv_nmos w=1u l=0.45u ng=1
+
 * THIRD STAGE
-xsectail sectail vbn vss vss sg13_hv_nmos w=60u l=1u ng=15        ; 15 units, 150 uA
+xsectail sectail vbn vss vss sg13_hv_nmos w=120u l=1u ng=30       ; 30 units, 300 uA, slews decide
 xsecin1 secm midp sectail vss sg13_hv_nmos w=10u l=0.45u ng=2
 xsecin2 decide midn sectail vss sg13_hv_nmos w=10u l=0.45u ng=2
-xsecmir1 secm secm vdd vdd sg13_hv_pmos w=4u l=0.4u ng=1
-xsecmir2 decide secm vdd vdd sg13_hv_pmos w=4u l=0.4u ng=1
+xsecmir1 secm secm vdd vdd sg13_hv_pmos w=8u l=0.4u ng=2
+xsecmir2 decide secm vdd vdd sg13_hv_pmos w=7.5u l=0.4u ng=2      ; 6% short, keeps decide low at a 6 mV idle
 
-* HYSTERETIC INVERTER PAIR
-* decide idles one Vgs below the second stage level, which rises with
-* vdd. The first inverter is skewed high to keep it off at idle at 3.63 V.
-xinv1n sense decide vss vss sg13_hv_nmos w=3u l=0.45u ng=1
-xinv1p sense decide vdd vdd sg13_hv_pmos w=6u l=0.4u ng=1
-xkeepn decide sense vss vss sg13_hv_nmos w=0.5u l=10u ng=1        ; weak, so a 6 mV threshold still releases
-xkeepp decide sense vdd vdd sg13_hv_pmos w=0.5u l=10u ng=1
-xinv2n tpulse sense vss vss sg13_hv_nmos w=5u l=0.45u ng=1        ; 55 fF load
-xinv2p tpulse sense vdd vdd sg13_hv_pmos w=12u l=0.4u ng=2
+* OUTPUT INVERTERS
+xinv1n sense decide vss vss sg13_hv_nmos w=1.5u l=0.45u ng=1      ; small, light load on decide
+xinv1p sense decide vdd vdd sg13_hv_pmos w=3u l=0.4u ng=1         ; skewed high, off at idle at 3.63 V
+xinv2n tpulse sense vss vss sg13_hv_nmos w=3u l=0.45u ng=1        ; 60 fF load
+xinv2p tpulse sense vdd vdd sg13_hv_pmos w=8u l=0.4u ng=2
 
 .ends le_comparator

@@ -20,7 +20,7 @@ xclamp2 clampmid clampmid vss vss sg13_hv_nmos w=20u l=0.45u ng=4
 * OTA SECOND STAGE
 xsecond gate first vss vss sg13_hv_nmos w=20u l=0.45u ng=4      ; replica of the sink density
 xsecload gate vbp vdd vdd sg13_hv_pmos w=100u l=1u ng=10        ; 10 units, 100 uA
-xrc first cc vss rppd w=1u l=11u                                ; about 3 kohm, 6 kohm rings
+xrc first cc vss rppd w=1u l=10.2u                              ; about 2.7 kohm, 3 kohm overshoots at ss_cold
 xcc cc gate cap_cmim w=73u l=73u                                ; 8 pF
 
 * INTEGRATOR RESET

@@ -89,3 +89,69 @@ First review
      - Comparator and latch delay budgeted at 0.5 ns at ss_hot. The linearity bench uses a
        low-range threshold. Only pulses that cross the threshold are held.
      - channel rows hold_high and hold_low at every corner, linearity row
+
+Second review
+-------------
+
+The second review took the plan and the specification alone and worked six cases. Each was then
+run on the circuit as built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 30 29
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - S1
+     - The diamond buffer puts the anode at vref + \|Vgs,p\| - Vgs,n. At a skewed lot the idle level
+       moves by about 60 mV, so a threshold hung from vref either sticks or never fires.
+     - serious
+     - Confirmed on the amplifier: -60.5 mV at mos_sf and +61.5 mV at mos_fs. The comparator's
+       threshold resistor is now driven by a half-scale replica of the input buffer (same finger
+       widths, lengths and current per finger), which sits within 0.3 mV of the anode at tt, the
+       three signed-off corners, sf and fs.
+     - own configuration ``signoff/skew.toml``: the channel bench at sf and fs, rows
+       function_skewed, missed_skewed and hold_high_skewed
+   * - S2
+     - A signed reset residue makes a failed reset read negative, so it passes a row with only a
+       maximum.
+     - serious
+     - reset_pct is the absolute difference over the absolute held amplitude.
+     - unit test of the residue with under- and overshooting resets of either sign
+   * - S3
+     - Cutting a standing current of 100 uA at the latch leaves the follower-diode sinking it from
+       hold, which costs more than a low-range photoelectron and not as a constant pedestal.
+     - serious
+     - The standing current now lives on the follower node and never enters hold. An NMOS rectifier
+       couples the follower node to hold, only about 0.5 uA of armed current flows into hold, and
+       the latch cuts just that. Reset steers 20 uA into hold and lets the loop stop it at vout.
+       The plan named a PMOS follower-diode; a PMOS with its source on hold can't block once its
+       other side rises above hold, so the rectifier is an NMOS.
+     - channel rows hold_high and hold_low, linearity row, single_low rows
+   * - S4
+     - In the low range the 6 mV threshold is smaller than the DC error between idle vout and the
+       threshold reference, so single photoelectrons are lost or tpulse sticks.
+     - serious
+     - Confirmed: under mismatch 8 of 16 samples miss a low-range photoelectron at a 3 uA threshold.
+       The replica and a single reference leg for vref and vref_thr remove the systematic part.
+       The auto-zero of the comparator during reset is not built; it needs a reset input on the
+       comparator, which changes the block's ports and goes through review first.
+     - own rows single_low_mismatch and single_low_hold_mismatch (listed in signoff/pending)
+   * - S5
+     - The threshold current also flows through the 16.5 kohm vref_thr source, so the real depth
+       is about nine times the intended one.
+     - serious
+     - The threshold rppd hangs from the replica's low-impedance output (about 0.21 kohm at tt), not
+       from vref_thr, which carries no DC current. The depth was run by hand at 0, 3, 23.5 and
+       50 uA at the four corners: 2.17 kohm of slope at tt, 51 mV at 23.5 uA.
+     - jitter bench (threshold set by current at half a photoelectron), channel rows at every corner
+   * - S6
+     - A capacitance-only extraction leaves out the metal and via resistance in series with the
+       feedback resistors, which can use up the 0.4% left in the low-range gain budget.
+     - minor until drawn
+     - Not built yet. The layout of cfa_tia must extract or calculate the feedback path's wiring
+       resistance, put it in the simulated netlist and trim the rppd length by it.
+     - layout of cfa_tia (listed in signoff/pending)

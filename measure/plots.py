@@ -39,18 +39,20 @@ def transimpedance():
 def channel_events():
     plot = run_file("channel", "channel.raw")
     time = np.real(plot["time"])
-    figure, axes = plt.subplots(1, 2, figsize=(8, 3.6), sharey=False)
+    figure, axes = plt.subplots(1, 2, figsize=(8, 3.6))
     for axis, (start, label) in zip(axes, ((300e-9, "1 PE, high range"), (1300e-9, "8 PE, low range"))):
         inside = (time > start - 5e-9) & (time < start + 40e-9)
-        for name in ("v(vout)", "v(vhold)", "v(tpulse)"):
-            values = np.real(plot[name])[inside]
-            if name == "v(tpulse)":
-                values = values / 3.3 * 0.05 + np.real(plot["v(vout)"])[inside][0] + 0.02
-            axis.plot((time[inside] - start) * 1e9, values, label=name[2:-1])
+        shown = (time[inside] - start) * 1e9
+        for name in ("v(vout)", "v(vhold)"):
+            values = np.real(plot[name])
+            before = signals.value_at(time, values, start - 5e-9)
+            axis.plot(shown, (values[inside] - before) * 1e3, label=f"{name[2:-1]} change")
+        pulse = np.real(plot["v(tpulse)"])[inside]
+        axis.plot(shown, pulse / pulse.max() * 20 + 10 if pulse.max() > 0 else pulse, label="tpulse (scaled)")
         axis.set_title(label)
         axis.set_xlabel("time after photon (ns)")
         axis.grid(True, alpha=0.3)
-    axes[0].set_ylabel("voltage (V), tpulse scaled")
+    axes[0].set_ylabel("change from idle (mV)")
     axes[0].legend(fontsize=8)
     figure.suptitle("Channel bench, tt, schematic")
     return figure, "channel_events.png"

@@ -152,22 +152,40 @@ def channel(folder, parameters):
     for name, value in counted.items():
         emit(name, value)
 
-    ratios = {}
+    held_by_range = {}
     for name, photon in (("high", first), ("low", second)):
         idle = signals.mean_over(time, vout, photon - 20e-9, photon - 1e-9)
         depth, _ = signals.negative_peak(time, vout, photon, photon + 30e-9, idle)
         held = signals.value_at(time, vhold, photon - 10e-9) - signals.value_at(time, vhold, photon + 290e-9)
-        ratios[name] = held
+        held_by_range[name] = held
         emit(f"vout_{name}_mv", depth * 1e3)
         emit(f"held_{name}_mv", held * 1e3)
         emit(f"hold_{name}", held / depth)
 
     before = signals.value_at(time, vhold, first - 10e-9)
     after = signals.value_at(time, vhold, reset_read)
-    emit("reset_pct", abs(after - before) / abs(ratios["high"]) * 100)
+    emit("reset_pct", signals.residue_pct(before, after, held_by_range["high"]))
 
 
-BENCHES = {"tia_ac": tia_ac, "noise": noise, "jitter": jitter, "linearity": linearity,
+# ONE LOW-RANGE PHOTOELECTRON
+def single_low(folder, parameters):
+    photon, window, dark_start, supply = need(parameters, "tphoton", "twindow", "tdark", "vdd")
+    plot = rawfile.single(os.path.join(folder, "single_low.raw"))
+    time = np.real(plot["time"])
+    vout, vhold, tpulse = (np.real(plot[name]) for name in ("v(vout)", "v(vhold)", "v(tpulse)"))
+    edges = signals.rising_edges(time, tpulse, 0.3 * supply, 0.5 * supply)
+    counted = signals.count_pulses(edges, [photon], window, dark_start, (0.0, 0.0))
+    emit("pulses", counted["pulses"])
+    emit("missed_events", counted["missed_events"])
+    idle = signals.mean_over(time, vout, photon - 20e-9, photon - 1e-9)
+    depth, _ = signals.negative_peak(time, vout, photon, photon + 30e-9, idle)
+    held = signals.value_at(time, vhold, photon - 10e-9) - signals.value_at(time, vhold, photon + 290e-9)
+    emit("vout_mv", depth * 1e3)
+    emit("held_mv", held * 1e3)
+    emit("hold", held / depth)
+
+
+BENCHES = {"tia_ac": tia_ac, "single_low": single_low, "noise": noise, "jitter": jitter, "linearity": linearity,
            "power": power, "channel": channel}
 
 

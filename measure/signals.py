@@ -105,6 +105,13 @@ def line_deviation_pct(counts, amplitudes):
     return float(np.max(np.abs((amplitudes - line) / line)) * 100)
 
 
+def residue_pct(before, after, amplitude):
+    """How far a level failed to return, in percent of an amplitude, whatever the signs."""
+    if amplitude == 0:
+        raise MeasureError("a zero amplitude gives no residue")
+    return float(abs(after - before) / abs(amplitude) * 100)
+
+
 def magnitude_at(frequency, response, at):
     frequency = np.asarray(frequency, dtype=float)
     if at < frequency[0] or at > frequency[-1]:

@@ -122,6 +122,17 @@ def test_line_deviation_of_pedestal_is_zero():
     assert signals.line_deviation_pct(counts, 0.003 + 0.012 * counts) == pytest.approx(0, abs=1e-9)
 
 
+# RESET RESIDUE
+def test_residue_of_either_sign():
+    # A reset that recovers half a 90 mV drop, and one that overshoots by as much.
+    assert signals.residue_pct(1.35, 1.35 - 0.045, -0.090) == pytest.approx(50)
+    assert signals.residue_pct(1.35, 1.35 + 0.045, -0.090) == pytest.approx(50)
+    assert signals.residue_pct(1.35, 1.35 - 0.045, 0.090) == pytest.approx(50)
+    assert signals.residue_pct(1.35, 1.35 - 0.090, 0.090) == pytest.approx(100)
+    with pytest.raises(signals.MeasureError):
+        signals.residue_pct(1.35, 1.35, 0)
+
+
 # FREQUENCY RESPONSE
 def second_order(frequency, gain, natural, damping):
     s = 2j * np.pi * frequency

@@ -1,8 +1,8 @@
 # cfa_tia design notes
 
-The transimpedance amplifier is a current-feedback amplifier. A diamond buffer holds `anode` at `vref`, low-voltage cascode mirrors copy the drain currents of its output pair into `hiz`, cap_cmim at `hiz` sets the bandwidth, and a second diamond drives `vout`. Two rppd paths (2 kohm and 250 ohm) close the loop through transmission gates on the anode side. In the low range a third gate adds 2.7 pF at `hiz`, and while it is open the free plate is held at `vref`.
+The transimpedance amplifier is a current-feedback amplifier. A diamond buffer holds `anode` at `vref`, low-voltage cascode mirrors copy the drain currents of its output pair into `hiz`, cap_cmim at `hiz` sets the bandwidth, and a second diamond drives `vout`. Two rppd paths (2 kohm and 250 ohm) close the loop through transmission gates on the anode side. In the low range a third gate adds 3.3 pF at `hiz`, and while it is open the free plate is held at `vref`. Two 0.49 pF cap_cmim from `anode` to the gates of the input pair (`gn`, `gp`) keep both sides of the diamond conducting through the fast anode jump of a large pulse.
 
-All figures below are from the schematic (hand ngspice runs, full bench SiPM at the input, 150 fF on `vout`, `vref` from 1.35 V through 13.5 kohm and 5 pF, noise integrated from 10 kHz to 10 GHz). `vref` is 1.485 V at the wcs corners and 1.215 V at ff_cold.
+The table below is the first cut (before the linearity changes further down). All its figures are from the schematic (hand ngspice runs, full bench SiPM at the input, 150 fF on `vout`, `vref` from 1.35 V through 13.5 kohm and 5 pF, noise integrated from 10 kHz to 10 GHz). `vref` is 1.485 V at the wcs corners and 1.215 V at ff_cold.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
@@ -19,6 +19,22 @@ All figures below are from the schematic (hand ngspice runs, full bench SiPM at 
 
 The idle offset of the diamond is `vref` + |Vgs,p| - Vgs,n. At the skewed MOS corners (res_typ, cap_typ, 3.3 V, 27 C) it is -60.5 mV at mos_sf and +61.5 mV at mos_fs. The threshold reference must therefore come from a replica of the input stage (xmn1, xmn1b, xmp1, xmp1b, xmn2, xmp2 at the same sizes and bias), not from `vref` alone.
 
+## Current figures
+
+After the linearity changes, whole channel, hand ngspice runs of the flattened decks (schematic). Decks are in `runs/cfa2/` (`ac_m3*`, `m3_*`), loop gain from the standalone double-injection bench of the first cut.
+
+| Figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| zt high / low (ohm) | 1988 / 249.6 | 2230 / 283.0 | 2186 / 275.6 | 1778 / 223.2 |
+| bw high (MHz) | 150 | 117 | 116 | 183 |
+| peaking high / low (dB) | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0.34 |
+| phase margin high / low (deg) | 67 / 65 | 69 / 69 | 71 / 70 | 66 / 62 |
+| output noise, high range (% of SPE peak) | 1.00 (1.00 mV in 99.8 mV) | | | |
+| linearity 1 to 8 PE, low range, `vout` / `vhold` (%) | 1.90 / 6.08 | | | |
+| channel supply current (mA) | 5.01 | | | |
+
+The channel bench gives pulses 2, hold_high 1.010, hold_low 1.007 and reset_pct 1.12 at tt.
+
 ## Failures and fixes
 
 **Low open-loop transimpedance.** The first loop-gain run (schematic, hand ngspice run at tt, double injection at `vout`) gave only 37.5 dB at 100 kHz in the high range, which is a 1.2% gain error. The NMOS cascode at l=0.5u had an output resistance of 7.7 kohm and the mirror device below it 4.2 kohm. We made the bottom mirror and its cascode 240u/1u, which raised the loop gain to 45 dB (tt) and 42 dB (ss_hot).
@@ -31,10 +47,18 @@ The idle offset of the diamond is `vref` + |Vgs,p| - Vgs,n. At the skewed MOS co
 
 **Low-range gain at ss_hot.** With a 13.7 ohm low-range gate the low range read 286.6 ohm at ss_hot (+14.7%), because the gate resistance doubles there (low gate drive at 2.97 V with `vref` at 1.485 V). A 9.2 ohm gate brings it to 282.5 ohm (+13.0%). A wider gate gains little more, because the rppd share grows by the same amount that the gate share shrinks.
 
+**Low-range linearity.** The linearity row failed at 9.29% on `vhold` and 5.93% on the `vout` depths (whole channel, hand ngspice run at tt, schematic, `runs/cfa2/lin_base`). Per photoelectron the `vout` depth fell from 12.32 mV at 1 PE to 11.61 mV at 8 PE. A standalone bench (cell, bench SiPM and 150 fF, 1 and 8 PE fired separately, tt) gave the same ratio of 0.937 and was used for the search below. The SiPM's own share was measured by replacing the cell with a linear CFA macromodel (same 119 ohm input resistance, same 250 ohm feedback, compensation set for the same 1 PE peak). Its 8 PE peak is 0.996 of eight 1 PE peaks, about 0.4% on the line fit. The anode still jumps 148 mV at 8 PE, but the fast charge comes back once the anode settles, so almost none of it is lost before the peak. Nearly all of the error was therefore in the amplifier.
+
+**Output buffer lag.** With the real input stage and a linear output buffer (a 166 ohm source in place of the second diamond) the 1 PE peak rose from 11.8 to 14.7 mV and the 8 PE ratio to 0.982. The second diamond had a static output resistance of 166 ohm, two thirds of the 250 ohm feedback resistor. At the peak its drop over the output current was about 300 ohm at 1 PE and rose by 12% at 8 PE, as the NMOS follower xmn4 gave up current faster than xmp4 took it. The low range peaks about 2 ns after the photon, where the loop gain is near 1, so the loop does not correct this. Doubling both output devices (+0.33 mA) gave 0.960, and doubling the driver currents as well gave no further gain. A wide xmp4 at low overdrive works better: xmn4 88u and xmp4 260u at about 700 uA (+0.38 mA) gave 0.971. The drivers were resized so that `hiz` again idles within 3 mV of `vout`.
+
+**Input pair cut-off.** With a linear output buffer the ratio was still 0.982, and 1.4% of that came from the input diamond. At 8 PE the anode jump turns xmn2 nearly off while xmp2 conducts hard, so the current into the mirrors falls 10% short at the start of the pulse, and more charge goes through the feedback resistor straight to `vout`. Ideal mirrors and an ideal 250 ohm path did not help, and a 1.5 times wider input pair made it worse (0.973). Capacitors from `anode` to `gn` and `gp` let the gates follow a fast jump, so both sides stay on. With 1 pF each the standalone ratio reached 0.980, but the channel then peaked 1.8 dB (high) and 2.2 dB (low) at tt and 3.3 dB at ff_cold, because the bandwidth rose from 144 to 169 MHz. With 0.49 pF caps and the compensation raised to 0.49 pF and 3.3 pF, no range peaks at tt and the worst case is 0.34 dB (low range, ff_cold). The standalone ratio is then 0.979, and the whole channel gives 1.90% on `vout` and 6.08% on `vhold` at tt. The six input devices are unchanged, so the comparator replica still matches at DC.
+
 ## Open issues
 
 - A range change still gives a short glitch at `vout` while neither gate conducts fully: -162 mV for about 3 ns when going to the high range at tt. `vout` is back within 2 mV after 22 ns at tt and 99 ns at ss_cold.
-- Large pulses compress the peak. Eight photoelectrons in the low range peak at 88.7 mV (8 x 11.83 mV would be 94.6 mV), and four in the high range at 351 mV (89% of 4 x 98.4 mV). 32 photoelectrons in the low range peak at only 203 mV, because the anode jump drives the input stage far out of its class-AB range and the 3 pF at `hiz` then slews. The linearity bench still has to show how much of this is curvature over 1 to 8 photoelectrons.
+- The linearity row still fails on `vhold` (6.08% at tt). The `vout` depths are within 1.9%, so most of the rest is the stretcher. Its held value is 2.9% below the `vout` depth at 1 PE and 1.1 to 2.4% above it from 2 to 8 PE.
+- The idle offset between `hiz` and `vout` (2.5 mV at tt) and the range-change glitch have not been rechecked at the other corners since the output buffer was resized.
+- Large pulses beyond 8 PE in the low range and beyond 2 PE in the high range have not been rerun since the linearity changes.
 - With a 200 uA standing input current (`vout` 0.4 V below idle) the high range keeps its gain (1965 ohm at tt, 2169 ohm at ss_cold), but its bandwidth drops to 45 MHz (tt) and 37 MHz (ss_cold), because the current sink of xmn3 leaves saturation.
 - The PMOS wells of xmp2, the range gates and xmp4 are tied to their sources. Their well capacitance to the substrate is not in the schematic and must come from extraction.
 - Noise was checked against 4kTR for one rppd path and one gate. No per-device noise breakdown has been made yet.

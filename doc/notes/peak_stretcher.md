@@ -17,32 +17,34 @@ The ADC follower is a PMOS source follower in its own n-well with its bulk at vh
 
 ## Results
 
-All figures are from the schematic. The channel rows come from the whole channel (hand ngspice runs of the flattened signoff decks, bench SiPM at the input, comparator `tpulse` as the trigger), evaluated by `measure.post`. The decks are in /work/runs/stretcher2 (`final_ch_CORNER/run.sp` and `final_lin_tt/run.sp`, with `cells.spice` holding this cell).
+All figures are from the schematic. The channel rows come from the whole channel (hand ngspice runs of the flattened signoff decks, bench SiPM at the input, comparator `tpulse` as the trigger), evaluated by `measure.post`. The decks are in /work/runs/stretcher3 (`v1_ch_CORNER/run.sp` and `v1_lin_tt/run.sp`, with `cells.spice` holding this cell and the follower).
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Target |
 |---|---|---|---|---|---|
 | pulses | 2 | 2 | 2 | 2 | 2 |
-| hold_high | 0.976 | 0.908 | 1.121 | 0.942 | 0.7 to 1.1 |
-| hold_low | 0.982 | 0.900 | 1.140 | 0.966 | 0.7 to 1.1 |
-| reset_pct | 1.12% | 1.67% | 1.11% | 0.86% | 3% |
-| linearity, 1 to 8 PE low range | 9.29% | not run | not run | not run | 3% |
+| hold_high | 0.915 | 0.852 | 1.063 | 0.887 | 0.7 to 1.1 |
+| hold_low | 0.918 | 0.843 | 1.071 | 0.905 | 0.7 to 1.1 |
+| reset_pct | 1.23% | 1.85% | 1.20% | 0.93% | 3% |
+| linearity, 1 to 8 PE low range | 9.45% | not run | not run | not run | 3% |
 
-The held amplitudes at tt are 11.44, 24.14, 36.00, 47.65, 59.09, 70.33, 81.18 and 91.83 mV for 1 to 8 photoelectrons. The `vout` peak depths of the same run give 6.16% by the same fit, so most of the figure comes before the stretcher. The held/vout ratio is 0.928 at N = 1 and 0.982 to 0.991 for N = 2 to 8. The stretcher share is therefore a loss of about 0.75 mV at one photoelectron, and flat above it.
+The held amplitudes at tt are 10.74, 22.62, 33.70, 44.57, 55.24, 65.71, 75.82 and 85.74 mV for 1 to 8 photoelectrons. The held/vout ratio over N was not measured for this version. With the 3 kohm nulling resistor it was 0.928 at N = 1 and 0.982 to 0.991 for N = 2 to 8.
 
-| Stretcher loop, tt, loop broken at the OTA hold input | Crossover | Phase margin | Gain margin |
+| Stretcher loop, loop broken at the OTA hold input | Crossover | Phase margin | Gain margin |
 |---|---|---|---|
-| tracking, 50 uA through the rectifier | 166 MHz | 49 deg | 8.7 dB |
-| armed idle, 0.5 uA through the rectifier | 54 MHz | 44 deg | 14 dB |
+| tt, tracking, 50 uA through the rectifier | 149 MHz | 51 deg | 9.8 dB |
+| tt, armed idle, 0.5 uA through the rectifier | 49 MHz | 45 deg (44.7) | 15 dB |
+| ss_cold, tracking | 191 MHz | 47 deg | 8.0 dB |
+| ss_cold, armed idle | 63 MHz | 45 deg (44.7) | 13 dB |
 
-The loop runs come from /work/runs/stretcher2/loop (`loop_track.sp`, `loop_idle.sp`). The loop is broken with 1 kH to the output and 1 F to the injection, and the tracking case pushes 50 uA into `hold`, which the rectifier takes as it would on a 50 mV/ns edge. The stretcher draws 0.31 mA at tt (same runs).
+The loop runs are in /work/runs/stretcher3/loop (`v1trk_tt.sp`, `v1idle_tt.sp`, `v1trk_sc.sp`, `v1idle_sc.sp`). The loop is broken with 1 kH to the output and 1 F to the injection, and the tracking case pushes 50 uA into `hold`, which the rectifier takes as it would on a 50 mV/ns edge. The stretcher draws 0.31 mA at tt (same runs).
 
 The transient runs are noiseless. In the armed state, `hold` follows negative noise excursions at once but rises at only about 0.5 mV/ns, so it sits near the lowest excursion of the last noise-over-slew window. With 0.78 mV rms at `vout` in the high range that window is about 1.6 ns, roughly the correlation time of 120 MHz noise, so we expect `hold` to idle about 0.5 to 1 rms (0.4 to 0.8 mV) below the noiseless level, and less in the low range. The pedestal read before the photon carries the same offset, so it mostly adds a little spread to the held value rather than a gain error.
 
-The ADC follower rows below are from the first cut's scratch benches (vin an ideal source through 30 ohm, vhold loaded by 2 pF). The follower has not changed.
+The follower gain rows below are from the first cut's scratch benches (vin an ideal source through 30 ohm, vhold loaded by 2 pF), with the 300 uA source. The source is now 250 uA, and the current row is from an operating point at tt (/work/runs/stretcher3/loop/fol_af_v1.sp). The gain was not rerun.
 
 | Follower figure | tt | ss_hot | ss_cold | ff_cold | Target |
 |---|---|---|---|---|---|
-| follower current | 0.37 mA | | | | 0.3 mA |
+| follower current | 0.31 mA | | | | 0.3 mA |
 | follower gain, hold 0.95 to 1.6 V | 0.990 | 0.982 to 0.990 | 0.981 to 0.991 | 0.991 | near 1 |
 
 ## Failures and fixes
@@ -104,14 +106,28 @@ A 6 kohm nulling resistor, meant to move `follow` faster, made the loop ring. Th
 
 With 1 uA and 3 uA into `hold`, the dead zone shrank, but the held/vout ratio rose to 1.02 to 1.06 and 1.06 to 1.26 (whole channel linearity runs at tt, schematic). When the latch cuts the armed current while the rectifier is still pulling, the loop takes that current from `hold` until the OTA follows, which gives a pedestal that grows with the current and depends on the count. We kept about 0.5 uA.
 
+### Held ratio spread over temperature
+
+With the 3 kohm nulling resistor hold_high and hold_low were 1.121 and 1.140 at ss_cold and 0.908 and 0.900 at ss_hot (whole channel, hand ngspice runs, schematic). At both corners `hold` lags `vout` by 50 to 60 mV at the peak, because `follow` must fall about 0.2 V before the rectifier conducts. The loop then keeps pulling `hold` down after `vout` turns, and the held value depends on how hard the OTA drives. A stretcher bench driven by the channel's own `vout` and `tpulse` waveforms (/work/runs/stretcher3/ub.py) gave the same figures within 2%. Swapping the `vout` waveforms between ss_cold and ss_hot moved the ratio by under 0.04, so the spread is in the stretcher. The armed current is 0.48 to 0.49 uA at every corner. The ratio follows the proportional gain of the OTA closely (about 0.8 per unit of ln gain), and that gain falls with temperature.
+
+- A 200 uA input stage gave 1.26 and 1.06 at ss_cold and ss_hot, and a 4 kohm resistor 1.39 and 1.15 (stretcher bench).
+- Degenerating the input pair with 2 kohm and scaling the resistor to 12 kohm and Cc to 2 pF made the loop unstable (tracking crossover 500 MHz). The hv PMOS pair is not in weak inversion, so 2 kohm degenerates it only partly.
+- A triode NMOS with its gate on vdd in series with 1.5 kohm cancelled the temperature spread (1.17 and 1.14 at ss_cold and ss_hot) but tracked the supply (0.99 at tt, 0.84 at ff_cold). With its gate on a local two-diode stack the supply dependence went away (1.06 at tt, 1.00 at ff_cold) but so did the temperature compensation (1.25 at ss_cold, 1.02 at ss_hot).
+
+We reduced the nulling resistor to about 2.7 kohm, which centres the four corners inside the limit (0.84 to 1.07) without reducing the spread.
+
+### Follower current
+
+The 300 uA source drew 0.37 mA with its leg (operating point at tt). A 250 uA source draws 0.31 mA.
+
 ## Open points
 
-- The channel linearity is 9.29% at tt against a 3% limit. The `vout` peak depths alone give 6.16% by the same fit, so the amplifier and the SiPM have to give up most of that. The stretcher still loses about 0.75 mV at one photoelectron (held/vout 0.93) through the rectifier dead zone.
-- At ss_cold hold_high is 1.121 and hold_low 1.140, above the 1.1 target. The loop overshoots past the peak there.
-- At ss_hot the held/vout ratio is about 0.90, near the low end of the range.
-- The gain margin while tracking is 8.7 dB at tt, and the loop was not run at the other corners.
+- The channel linearity is 9.45% at tt against a 3% limit (9.29% with 3 kohm). With 3 kohm the `vout` peak depths alone gave 6.16% by the same fit, so the amplifier and the SiPM have to give up most of that. The stretcher lost about 0.75 mV at one photoelectron (held/vout 0.93) through the rectifier dead zone, and this was not remeasured with 2.7 kohm.
+- The held ratio still spreads from 0.84 (ss_hot) to 1.07 (ss_cold). A nulling resistance that rises with temperature by about 40% from -20 to 85 C and does not follow the supply would cut the spread to about 0.05. A triode device gated from a supply-independent level that tracks neither Vt nor the first-stage level is the next candidate.
+- The armed idle phase margin is 44.7 deg at tt and ss_cold.
+- The gain margin while tracking is 9.8 dB at tt and 8.0 dB at ss_cold. The loop was not run at ss_hot or ff_cold.
 - Linearity was not run at ss_hot, ss_cold or ff_cold, and no mismatch run was done.
 - The 8 pF Miller capacitor is 73 by 73 um.
-- The follower takes 0.37 mA against the 0.3 mA budget.
+- The follower takes 0.31 mA against the 0.3 mA budget, and its gain was not rerun with the 250 uA source.
 - The noise pedestal above is an estimate. It needs a transient with seeded noise at `vout`.
 - The rectifier leaks upward while `follow` sits at its clamp and `hold` is low, and this was not checked at 85 C.
