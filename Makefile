@@ -28,16 +28,16 @@ bench: setup
 	signoff sim signoff/channel.toml $(BENCH) --corner $(CORNER)
 
 # TESTS AND SIGN-OFF
-test: pytest signoff pending
+test: pytest pending signoff
 
 pytest: setup
 	python3 -m pytest -q tests
 
 signoff: setup
-	@for config in $(CONFIGS); do \
+	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
-	  signoff run $$config || exit $$?; \
-	done
+	  signoff run $$config || status=1; \
+	done; exit $$status
 
 pending:
 	@echo "== open items (signoff/pending)"

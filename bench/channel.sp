@@ -1,30 +1,17 @@
 * Whole channel from the bench SiPM through reset and a range change
-.include bench/sipm.spice
-.include bench/fixture.spice
-.include cells/sipm_channel.spice
-.include bench/nodeset.spice
+.include bench/board.spice
+.param ithreshold=23.5u
 .param tphoton1=300n tphoton2=1300n trange=800n trearm=1000n twindow=30n tdark=100n
-.param treadreset=750n tstop=1600n
-
-Vsupply supply 0 {vdd}
-Rlead supply vdd 0.5
-xpins ibias threshold bias_pins ithreshold=23.5u
-xloads vout vhold tpulse loads
+.param treadreset=750n
 
 * SEQUENCE
 Vrange range 0 pwl(0 {vdd} {trange} {vdd} {trange + 1n} 0)
-Rrange range range_high 500
 Vreset reset_drive 0 pwl(0 {vdd} 100n {vdd} 101n 0 600n 0 601n {vdd} 650n {vdd} 651n 0
 + {trearm} 0 {trearm + 1n} {vdd} 1050n {vdd} 1051n 0)
-Rreset reset_drive reset 500
 
-Vcathode cathode 0 32.35
-xprotect anode anode_protection
 xone cathode anode sipm_fire n=1 tphoton={tphoton1}
 xeight cathode anode sipm_fire n=8 tphoton={tphoton2}
 xquiet cathode anode sipm_quiet n=391
-
-xdut vdd 0 anode ibias range_high threshold reset vout vhold tpulse sipm_channel
 
 .control
 save v(vout) v(vhold) v(tpulse)

@@ -1,32 +1,20 @@
 * Timing jitter of the channel at a half-photoelectron threshold
-.include bench/sipm.spice
-.include bench/fixture.spice
-.include cells/sipm_channel.spice
-.include bench/nodeset.spice
+.include bench/board.spice
+.param ithreshold=23.5u
 .param tphoton=150n
 
-Vsupply supply 0 {vdd}
-Rlead supply vdd 0.5
-xpins ibias threshold bias_pins ithreshold=23.5u
-xloads vout vhold tpulse loads
 Vrange range 0 {vdd}
-Rrange range range_high 500
 Vreset reset_drive 0 pulse({vdd} 0 100n 1n 1n 1 2)
-Rreset reset_drive reset 500
 
-Vcathode cathode 0 32.35
-xprotect anode anode_protection
 xfire cathode anode sipm_fire n=1 tphoton={tphoton}
 xquiet cathode anode sipm_quiet n=399
 Iac 0 anode dc 0 ac 1
-
-xdut vdd 0 anode ibias range_high threshold reset vout vhold tpulse sipm_channel
 
 * PREAMP AT BALANCE
 * A second comparator with its own bias, whose input the control section
 * sets to its own threshold level before the noise run.
 xbias vdd 0 ibias_balance vbn vbp vcn vcp vref vref_thr bias_mirror
-xpins_balance ibias_balance threshold_balance bias_pins ithreshold=23.5u
+xpins_balance ibias_balance threshold_balance bias_pins ithreshold={ithreshold}
 Vbalance balance 0 dc 1.35 ac 1
 Rbalance balance vin_balance 30
 xbalance vdd 0 vin_balance vref_thr threshold_balance tpulse_balance vbn vbp le_comparator

@@ -1,26 +1,16 @@
 * Held peak for one to eight photoelectrons in the low range
-.include bench/sipm.spice
-.include bench/fixture.spice
-.include cells/sipm_channel.spice
-.include bench/nodeset.spice
+.include bench/board.spice
+.param ithreshold=3u
 .param tfirst=150n tslot=450n tread=300n events=8
 
-Vsupply supply 0 {vdd}
-Rlead supply vdd 0.5
-xpins ibias threshold bias_pins ithreshold=3u
-xloads vout vhold tpulse loads
 Vrange range 0 0
-Rrange range range_high 500
 
 * Reset is released 50 ns before each photon and set again 10 ns after the read.
 Vreset reset_drive 0 pulse({vdd} 0 {tfirst - 50n} 1n 1n {tread + 59n} {tslot})
-Rreset reset_drive reset 500
 
 * EVENTS
 * Each count fires a branch of its own, one slot apart. A branch that
 * fired earlier has recharged to within 0.5% by the next photon.
-Vcathode cathode 0 32.35
-xprotect anode anode_protection
 xpe1 cathode anode sipm_fire n=1 tphoton={tfirst}
 xpe2 cathode anode sipm_fire n=2 tphoton={tfirst + tslot}
 xpe3 cathode anode sipm_fire n=3 tphoton={tfirst + 2*tslot}
@@ -30,8 +20,6 @@ xpe6 cathode anode sipm_fire n=6 tphoton={tfirst + 5*tslot}
 xpe7 cathode anode sipm_fire n=7 tphoton={tfirst + 6*tslot}
 xpe8 cathode anode sipm_fire n=8 tphoton={tfirst + 7*tslot}
 xquiet cathode anode sipm_quiet n=364
-
-xdut vdd 0 anode ibias range_high threshold reset vout vhold tpulse sipm_channel
 
 .control
 save v(vout) v(vhold) v(tpulse)

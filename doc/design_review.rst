@@ -23,8 +23,9 @@ First review
        moves, which needs an OTA far faster than a stable loop allows. Small pulses fall into a dead
        zone.
      - fatal
-     - The loop is kept linear before the pulse by a standing current. The arm latch, set by
-       tpulse, takes that current off hold ahead of the peak.
+     - The loop is kept linear by a standing current of 100 uA on a follower node of its own, which
+       never flows into hold (see S3). An NMOS rectifier couples that node to hold. A residual dead
+       zone of about 0.15 V on the follower node costs about 3% of one low-range photoelectron.
      - channel rows hold_high and hold_low, linearity row, stretcher phase margin (stability bench,
        not built yet)
    * - R2
@@ -86,8 +87,12 @@ First review
      - With the standing current on, hold follows vout both ways, so a slow comparator loses part
        of the peak and a pulse under the threshold is not held.
      - serious
-     - Comparator and latch delay budgeted at 0.5 ns at ss_hot. The linearity bench uses a
-       low-range threshold. Only pulses that cross the threshold are held.
+     - The stretcher now detects the peak before its latch sets: hold falls through the rectifier
+       and rises at only about 0.5 mV/ns, so a late latch costs about 0.5 mV for each nanosecond
+       after the peak instead of the peak itself. The comparator still misses the 0.5 ns budget
+       (0.75 ns at tt and 0.94 ns at ss_hot for a 47 mV depth, 1.59 ns at ss_hot for 6 mV; block
+       bench, schematic). The linearity bench uses a low-range threshold. Only pulses that cross the
+       threshold are held.
      - channel rows hold_high and hold_low at every corner, linearity row
 
 Second review

@@ -1,0 +1,19 @@
+* BOARD AROUND THE CHANNEL
+* Everything a bench shares: supply lead, bias and threshold sources, pin
+* loads, the SiPM cathode supply and the pin drivers' source resistance. A
+* deck sets ithreshold and drives the nodes range and reset_drive.
+.include bench/sipm.spice
+.include bench/fixture.spice
+.include cells/sipm_channel.spice
+.include bench/nodeset.spice
+
+Vsupply supply 0 {vdd}
+Rlead supply vdd 0.5
+xpins ibias threshold bias_pins ithreshold={ithreshold}
+xloads vout vhold tpulse loads
+Rrange range range_high 500
+Rreset reset_drive reset 500
+Vcathode cathode 0 32.35
+xprotect anode anode_protection
+
+xdut vdd 0 anode ibias range_high threshold reset vout vhold tpulse sipm_channel
