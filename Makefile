@@ -45,7 +45,8 @@ pending:
 
 # DATASHEET PLOTS
 plots: setup
-	for bench in tia_ac channel linearity; do signoff sim signoff/channel.toml $$bench --corner tt || exit 1; done
+	# A missed row does not stop the plots; a run that wrote no raw file does, in measure.plots.
+	-for bench in tia_ac channel linearity; do signoff sim signoff/channel.toml $$bench --corner tt; done
 	python3 -m measure.plots
 
 clean:

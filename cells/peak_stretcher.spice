@@ -3,29 +3,37 @@
 * BIAS DECOUPLING
 xvbpdec vbp vdd cap_cmim w=36u l=36u                            ; 2 pF
 
+* INPUT FILTER
+* The loop lags a 1 ns edge, and the held value is set by how far it
+* overshoots afterwards. Rounding the edge and the positive step ahead of
+* it keeps the input pair nearer its linear range, at about 7% of the
+* peak. A larger resistor lets the tail pull vinf along and costs phase.
+xrin vin vinf vss rppd w=4u l=7.5u                              ; about 500 ohm
+xcin vinf vss cap_cmim w=25.8u l=25.8u                          ; 1 pF, 0.5 ns with xrin
+
 * OTA INPUT STAGE
 * The input pair drains are cascoded. Once the latch is set and vin
 * returns, the first stage saturates, and without the cascode its swing
 * couples through the input device's gate-drain capacitance into hold.
-xtail tail vbp vdd vdd sg13_hv_pmos w=100u l=1u ng=10          ; 10 units, 100 uA
-xinp dcas vin tail tail sg13_hv_pmos w=80u l=0.5u ng=8          ; wide for gm at 50 uA
-xinn fcas hold tail tail sg13_hv_pmos w=80u l=0.5u ng=8
+xtail tail vbp vdd vdd sg13_hv_pmos w=200u l=1u ng=20          ; 20 units, 200 uA
+xinp dcas vinf tail tail sg13_hv_pmos w=80u l=1u ng=8          ; long, wide linear range at 100 uA
+xinn fcas hold tail tail sg13_hv_pmos w=80u l=1u ng=8
 xcasp diode repl dcas vdd sg13_hv_pmos w=20u l=0.4u ng=4
 xcasn first repl fcas vdd sg13_hv_pmos w=20u l=0.4u ng=4
-xload1 diode diode vss vss sg13_hv_nmos w=10u l=1u ng=2
-xload2 first diode vss vss sg13_hv_nmos w=10u l=1u ng=2
+xload1 diode diode vss vss sg13_hv_nmos w=20u l=1u ng=4
+xload2 first diode vss vss sg13_hv_nmos w=20u l=1u ng=4
 xclamp1 first first clampmid vss sg13_hv_nmos w=20u l=0.45u ng=4  ; two diodes clamp first
 xclamp2 clampmid clampmid vss vss sg13_hv_nmos w=20u l=0.45u ng=4
 
 * OTA SECOND STAGE
-xsecond gate first vss vss sg13_hv_nmos w=20u l=0.45u ng=4      ; replica of the sink density
-xsecload gate vbp vdd vdd sg13_hv_pmos w=100u l=1u ng=10        ; 10 units, 100 uA
-xrc first cc vss rppd w=1u l=10.2u                              ; about 2.7 kohm, 3 kohm overshoots at ss_cold
+xsecond gate first vss vss sg13_hv_nmos w=40u l=0.45u ng=8      ; twice the sink, same density
+xsecload gate vbp vdd vdd sg13_hv_pmos w=200u l=1u ng=20        ; 20 units, or the first stage overpowers it in reset
+xrc first cc vss rppd w=1u l=7u                                 ; about 1.9 kohm, 45 deg at ff_cold
 xcc cc gate cap_cmim w=73u l=73u                                ; 8 pF
 
 * INTEGRATOR RESET
 * While reset is asserted the shorted Miller capacitor leaves a
-* proportional OTA (gain about gm1 x 2 kohm), so the loop keeps hold at
+* proportional OTA (gain about gm1 x 1.9 kohm), so the loop keeps hold at
 * vin without winding up, and Cc is released near its idle charge.
 xccrst cc reset gate vss sg13_hv_nmos w=4u l=0.45u ng=1
 

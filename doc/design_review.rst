@@ -114,10 +114,11 @@ run on the circuit as built.
      - The diamond buffer puts the anode at vref + \|Vgs,p\| - Vgs,n. At a skewed lot the idle level
        moves by about 60 mV, so a threshold hung from vref either sticks or never fires.
      - serious
-     - Confirmed on the amplifier: -60.5 mV at mos_sf and +61.5 mV at mos_fs. The comparator's
+     - Confirmed on the amplifier: -60.5 mV at mos_sf and +61.5 mV at mos_fs (schematic, hand ngspice
+       runs at 3.3 V and 27 C). The comparator's
        threshold resistor is now driven by a half-scale replica of the input buffer (same finger
        widths, lengths and current per finger), which sits within 0.3 mV of the anode at tt, the
-       three signed-off corners, sf and fs.
+       three other signed-off corners, sf and fs (schematic, hand ngspice runs).
      - own configuration ``signoff/skew.toml``: the channel bench at sf and fs, rows
        function_skewed, missed_skewed and hold_high_skewed
    * - S2
@@ -140,18 +141,21 @@ run on the circuit as built.
      - In the low range the 6 mV threshold is smaller than the DC error between idle vout and the
        threshold reference, so single photoelectrons are lost or tpulse sticks.
      - serious
-     - Confirmed: under mismatch 8 of 16 samples miss a low-range photoelectron at a 3 uA threshold.
+     - Confirmed: under mismatch 7 of 16 samples miss a low-range photoelectron at a 3 uA threshold
+       (single_low bench, ``signoff run``, schematic). The same budget bites in the high range: one
+       sample in 16 of function_mismatch idles 40 mV below the anode and counts 3 pulses.
        The replica and a single reference leg for vref and vref_thr remove the systematic part.
        The auto-zero of the comparator during reset is not built; it needs a reset input on the
        comparator, which changes the block's ports and goes through review first.
-     - own rows single_low_mismatch and single_low_hold_mismatch (listed in signoff/pending)
+     - own rows single_low_mismatch and single_low_hold_mismatch, and function_mismatch (all
+       listed in signoff/pending)
    * - S5
      - The threshold current also flows through the 16.5 kohm vref_thr source, so the real depth
        is about nine times the intended one.
      - serious
      - The threshold rppd hangs from the replica's low-impedance output (about 0.21 kohm at tt), not
-       from vref_thr, which carries no DC current. The depth was run by hand at 0, 3, 23.5 and
-       50 uA at the four corners: 2.17 kohm of slope at tt, 51 mV at 23.5 uA.
+       from vref_thr, which carries no DC current. The depth was run at 0, 3, 23.5 and 50 uA at the
+       four corners: 2.17 kohm of slope at tt, 51 mV at 23.5 uA (schematic, hand ngspice runs).
      - jitter bench (threshold set by current at half a photoelectron), channel rows at every corner
    * - S6
      - A capacitance-only extraction leaves out the metal and via resistance in series with the

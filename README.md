@@ -19,9 +19,9 @@ The anode current flows into the CFA's inverting input, so pulses at `vout` go n
 | Cell | Content |
 |---|---|
 | `bias_mirror` | cascode mirror of the 20 uA bench current; 100 uA into a 13.5 kohm rppd with 5 pF gives `vref`, and `vref_thr` is a filtered tap of the same node |
-| `cfa_tia` | diamond input buffer, low-voltage cascode mirrors into the high-impedance node, 0.39 pF compensation (2.7 pF more in the low range, its free plate held at `vref` when out), diamond output buffer, 2 kohm and 250 ohm rppd paths through transmission gates on the anode side |
+| `cfa_tia` | diamond input buffer with 0.49 pF from the anode to each input-pair gate, low-voltage cascode mirrors into the high-impedance node, 0.49 pF compensation (3.3 pF more in the low range, its free plate held at `vref` when out), diamond output buffer at about 700 uA, 2 kohm and 250 ohm rppd paths through transmission gates on the anode side |
 | `le_comparator` | half-scale replica of the CFA input buffer driving the threshold rppd, three-stage differential preamp, hysteretic inverter pair |
-| `peak_stretcher` | two-stage Miller OTA driving a sink on its own follower node, NMOS rectifier to the hold capacitor, armed current of about 0.5 uA cut by the arm latch, reset by a steered 20 uA |
+| `peak_stretcher` | 500 ohm and 1 pF low-pass at the input, two-stage Miller OTA driving a sink on its own follower node, NMOS rectifier to the 1 pF hold capacitor, armed current of about 0.5 uA cut by the arm latch, reset by a steered 20 uA |
 | `adc_follower` | PMOS source follower in its own n-well driving the 2 pF ADC load |
 
 `cells/sipm_channel.spice` wires the five cells. Each cell is one hand-written SPICE subcircuit, with the reason for each size beside the device.
@@ -44,7 +44,33 @@ The anode current flows into the CFA's inverting input, so pulses at `vout` go n
 
 Every figure below comes from the schematic: the five cells as transistors with estimated wire loads, driven by the bench SiPM (one firing branch of N microcells and 400 - N quiescent ones). They were made by `signoff run signoff/channel.toml` (benches in `bench/`, figures by `measure/post.py`). Corners: tt (3.3 V, 27 C), ss_hot (2.97 V, 85 C, wcs), ss_cold (2.97 V, -20 C, wcs), ff_cold (3.63 V, -20 C, bcs), and 16 fixed-seed mismatch samples at tt. Noise and jitter are .noise estimates.
 
-RESULTS_TABLE
+| Row | Specification's limit | tt | Worst case (where) | Status |
+|---|---|---|---|---|
+| Transimpedance, high range | 1700 to 2300 ohm | 1988 | 2230 (ss_hot) | met |
+| Transimpedance, low range | 212.5 to 287.5 ohm | 249.5 | 282.9 (ss_hot) | met |
+| Transimpedance under mismatch, high / low | as above | | 2003 / 251.8 (16 samples) | met |
+| -3 dB bandwidth, high range | at least 80 MHz (stretch 150) | 153 | 122 (ss_hot) | met, stretch missed |
+| Peaking, high / low range | at most 1 dB | 0.37 / 0.08 | 0.87 / 0.75 (ff_cold) | met |
+| Output noise over the SPE peak, high range (.noise estimate) | at most 3% | 1.01 | 1.12 (ss_hot) | met |
+| Jitter sigma at half a photoelectron (.noise estimate over slope) | at most 50 ps (stretch 25) | 15.6 | 20.7 (ss_hot) | met, stretch met |
+| Held peak linearity, 1 to 8 PE, low range | at most 3% | 1.33 | (tt only) | met |
+| Power, high / low range | at most 18 mW | 17.1 / 17.1 | (tt only) | met |
+| Timing pulses, 1 PE high range and 8 PE low range | exactly 2 | 2 | 2 at every corner | met |
+| Timing pulses under mismatch | exactly 2 | | 3 (sample 6 of 16) | not met |
+| Held over vout peak, 1 PE high range | 0.7 to 1.1 | 0.864 | 0.919 (ss_cold) | met |
+| Held over vout peak, 8 PE low range | 0.7 to 1.1 | 0.853 | 0.917 (ss_cold) | met |
+| Held output after reset | at most 3% | 1.04 | 1.16 (ff_cold) | met |
+| Phase margins, start-up, model agreement, spectrum | see the specification | | | not built yet |
+
+The channel bench also prints `range_glitches`, the `tpulse` edges between the range change at 800 ns and the reset at 1000 ns: 0 at every corner and in every mismatch sample. Two rows of the project's own hold a low-range photoelectron (12 mV, 6 mV threshold) under mismatch, and 7 of 16 samples miss it. At the kit's skewed corners sf and fs, `signoff run signoff/skew.toml` meets its three rows (pulses, missed photons, held ratio).
+
+The plots below come from `make plots`, which runs the three benches at tt and draws them with `measure/plots.py` (schematic).
+
+![Transimpedance in both ranges](doc/plots/transimpedance.png)
+
+![Channel bench events](doc/plots/channel_events.png)
+
+![Held peak linearity](doc/plots/linearity.png)
 
 Rows not met and parts not built yet are listed with their reasons in `signoff/pending`, which CI prints.
 

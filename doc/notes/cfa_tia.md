@@ -21,7 +21,7 @@ The idle offset of the diamond is `vref` + |Vgs,p| - Vgs,n. At the skewed MOS co
 
 ## Current figures
 
-After the linearity changes, whole channel, hand ngspice runs of the flattened decks (schematic). Decks are in `runs/cfa2/` (`ac_m3*`, `m3_*`), loop gain from the standalone double-injection bench of the first cut.
+After the linearity changes, whole channel, hand ngspice runs of the flattened decks (schematic). The decks were scratch copies of the flattened signoff decks and are not kept.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
@@ -47,17 +47,21 @@ The channel bench gives pulses 2, hold_high 1.010, hold_low 1.007 and reset_pct 
 
 **Low-range gain at ss_hot.** With a 13.7 ohm low-range gate the low range read 286.6 ohm at ss_hot (+14.7%), because the gate resistance doubles there (low gate drive at 2.97 V with `vref` at 1.485 V). A 9.2 ohm gate brings it to 282.5 ohm (+13.0%). A wider gate gains little more, because the rppd share grows by the same amount that the gate share shrinks.
 
-**Low-range linearity.** The linearity row failed at 9.29% on `vhold` and 5.93% on the `vout` depths (whole channel, hand ngspice run at tt, schematic, `runs/cfa2/lin_base`). Per photoelectron the `vout` depth fell from 12.32 mV at 1 PE to 11.61 mV at 8 PE. A standalone bench (cell, bench SiPM and 150 fF, 1 and 8 PE fired separately, tt) gave the same ratio of 0.937 and was used for the search below. The SiPM's own share was measured by replacing the cell with a linear CFA macromodel (same 119 ohm input resistance, same 250 ohm feedback, compensation set for the same 1 PE peak). Its 8 PE peak is 0.996 of eight 1 PE peaks, about 0.4% on the line fit. The anode still jumps 148 mV at 8 PE, but the fast charge comes back once the anode settles, so almost none of it is lost before the peak. Nearly all of the error was therefore in the amplifier.
+**Low-range linearity.** The linearity row failed at 9.29% on `vhold` and 5.93% on the `vout` depths (whole channel, hand ngspice run at tt, schematic). Per photoelectron the `vout` depth fell from 12.32 mV at 1 PE to 11.61 mV at 8 PE. A standalone bench (cell, bench SiPM and 150 fF, 1 and 8 PE fired separately, tt) gave the same ratio of 0.937 and was used for the search below. The SiPM's own share was measured by replacing the cell with a linear CFA macromodel (same 119 ohm input resistance, same 250 ohm feedback, compensation set for the same 1 PE peak). Its 8 PE peak is 0.996 of eight 1 PE peaks, about 0.4% on the line fit. The anode still jumps 148 mV at 8 PE, but the fast charge comes back once the anode settles, so almost none of it is lost before the peak. Nearly all of the error was therefore in the amplifier.
 
 **Output buffer lag.** With the real input stage and a linear output buffer (a 166 ohm source in place of the second diamond) the 1 PE peak rose from 11.8 to 14.7 mV and the 8 PE ratio to 0.982. The second diamond had a static output resistance of 166 ohm, two thirds of the 250 ohm feedback resistor. At the peak its drop over the output current was about 300 ohm at 1 PE and rose by 12% at 8 PE, as the NMOS follower xmn4 gave up current faster than xmp4 took it. The low range peaks about 2 ns after the photon, where the loop gain is near 1, so the loop does not correct this. Doubling both output devices (+0.33 mA) gave 0.960, and doubling the driver currents as well gave no further gain. A wide xmp4 at low overdrive works better: xmn4 88u and xmp4 260u at about 700 uA (+0.38 mA) gave 0.971. The drivers were resized so that `hiz` again idles within 3 mV of `vout`.
 
 **Input pair cut-off.** With a linear output buffer the ratio was still 0.982, and 1.4% of that came from the input diamond. At 8 PE the anode jump turns xmn2 nearly off while xmp2 conducts hard, so the current into the mirrors falls 10% short at the start of the pulse, and more charge goes through the feedback resistor straight to `vout`. Ideal mirrors and an ideal 250 ohm path did not help, and a 1.5 times wider input pair made it worse (0.973). Capacitors from `anode` to `gn` and `gp` let the gates follow a fast jump, so both sides stay on. With 1 pF each the standalone ratio reached 0.980, but the channel then peaked 1.8 dB (high) and 2.2 dB (low) at tt and 3.3 dB at ff_cold, because the bandwidth rose from 144 to 169 MHz. With 0.49 pF caps and the compensation raised to 0.49 pF and 3.3 pF, no range peaks at tt and the worst case is 0.34 dB (low range, ff_cold). The standalone ratio is then 0.979, and the whole channel gives 1.90% on `vout` and 6.08% on `vhold` at tt. The six input devices are unchanged, so the comparator replica still matches at DC.
 
+**Second linearity round, not kept.** A stronger sinking PMOS in the output buffer (xmp4 390u, xmn4 70u, drivers rebalanced) and 0.6 pF gate caps brought the `vout` depths from 1.91% to 1.56% and `vhold` from 4.83% to 4.56% (full linearity deck at tt, schematic, local baseline before each photon). In the whole channel with the stretcher's input filter the high range then peaked 1.025 dB at ff_cold against the 1 dB limit (`signoff run`, schematic), so the cell went back to the first round. The round also showed that about 1% of the 8 PE ratio comes from the comparator switching at the 1 PE peak, through the 0.5 ohm supply lead and the shared bias lines (shortened channel deck: 0.972 as built, 0.981 without the comparator). Decoupling caps on the bias lines changed it by under 0.1%.
+
 ## Open issues
 
+- The idle offset between `hiz` and `vout` is a few mV at tt but about +57 mV at ss_hot and -39 mV at ff_cold, so the low-range plate held at `vref` moves some charge on a range change there.
+- Under mismatch `vout` idles up to 40 mV below the anode, because the mirror mismatch current of the 647 uA output pair flows through the 2 kohm feedback resistor (mismatch sample 6 at tt). That uses most of the comparator's 51 mV depth at half a photoelectron.
 - A range change still gives a short glitch at `vout` while neither gate conducts fully: -162 mV for about 3 ns when going to the high range at tt. `vout` is back within 2 mV after 22 ns at tt and 99 ns at ss_cold.
-- The linearity row still fails on `vhold` (6.08% at tt). The `vout` depths are within 1.9%, so most of the rest is the stretcher. Its held value is 2.9% below the `vout` depth at 1 PE and 1.1 to 2.4% above it from 2 to 8 PE.
-- The idle offset between `hiz` and `vout` (2.5 mV at tt) and the range-change glitch have not been rechecked at the other corners since the output buffer was resized.
+- The `vout` depths fit within 1.9% at tt. With the stretcher's input filter and wider input pair the channel meets the linearity row (1.33%, `signoff run` at tt), but partly because the held/vout ratio now bends the other way, so the row will move with either block.
+- The range-change glitch has not been rechecked at the other corners since the output buffer was resized.
 - Large pulses beyond 8 PE in the low range and beyond 2 PE in the high range have not been rerun since the linearity changes.
 - With a 200 uA standing input current (`vout` 0.4 V below idle) the high range keeps its gain (1965 ohm at tt, 2169 ohm at ss_cold), but its bandwidth drops to 45 MHz (tt) and 37 MHz (ss_cold), because the current sink of xmn3 leaves saturation.
 - The PMOS wells of xmp2, the range gates and xmp4 are tied to their sources. Their well capacitance to the substrate is not in the schematic and must come from extraction.
