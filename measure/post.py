@@ -55,7 +55,7 @@ def tia_ac(folder, parameters):
     for rangename in ("high", "low"):
         plot = rawfile.single(os.path.join(folder, f"tia_ac_{rangename}.raw"))
         frequency = np.real(plot["frequency"])
-        response = plot["v(vout)"]
+        response = plot["v(vout)"]  # the deck drives the anode with 1 A of AC current
         emit(f"zt_{rangename}_ohm", signals.magnitude_at(frequency, response, reference))
         emit(f"peak_{rangename}_db", signals.peaking_db(frequency, response, reference))
         if rangename == "high":

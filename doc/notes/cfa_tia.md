@@ -55,7 +55,7 @@ The channel bench gives pulses 2, hold_high 1.010, hold_low 1.007 and reset_pct 
 
 **Second linearity round, not kept.** A stronger sinking PMOS in the output buffer (xmp4 390u, xmn4 70u, drivers rebalanced) and 0.6 pF gate caps brought the `vout` depths from 1.91% to 1.56% and `vhold` from 4.83% to 4.56% (full linearity deck at tt, schematic, local baseline before each photon). In the whole channel with the stretcher's input filter the high range then peaked 1.025 dB at ff_cold against the 1 dB limit (`signoff run`, schematic), so the cell went back to the first round. The round also showed that about 1% of the 8 PE ratio comes from the comparator switching at the 1 PE peak, through the 0.5 ohm supply lead and the shared bias lines (shortened channel deck: 0.972 as built, 0.981 without the comparator). Decoupling caps on the bias lines changed it by under 0.1%.
 
-## Open issues
+## Open points
 
 - The idle offset between `hiz` and `vout` is a few mV at tt but about +57 mV at ss_hot and -39 mV at ff_cold, so the low-range plate held at `vref` moves some charge on a range change there.
 - Under mismatch `vout` idles up to 40 mV below the anode, because the mirror mismatch current of the 647 uA output pair flows through the 2 kohm feedback resistor (mismatch sample 6 at tt). That uses most of the comparator's 51 mV depth at half a photoelectron.

@@ -65,7 +65,7 @@ The slope at tt is 2.17 kohm, of which about 1.96 kohm is the rppd and about 0.2
 - **Output stuck near the trip point at ff_cold.** Without the keeper, a 6 mV idle overdrive at ff_cold left `decide` at 1.57 V, within a few tenths of a volt of the first inverter's trip, and `tpulse` took 64 to 81 ns to fall after the pulse (h1, h4, ff_cold). At balance the mirror output sits near `secm`, which is high, and the chain's gain at ff_cold is too low to pull it down from 6 mV. The mirror output device is now 7.5u against 8u, which lowers `decide` at idle and brought the release to 6.5 ns (k1). It costs about 0.17 ns at 6 mV depth at tt (k1 against h4).
 - **More current gave little.** The third stage at 300 uA instead of 150 uA saved 0.10 ns at 47 mV depth and 0.4 ns at 6 mV depth (a1). Further current in the preamp (300 uA), the second stage (250 uA) or the third stage (400 uA) saved only 0.02 to 0.03 ns each for 0.1 mA or more (f1, f3, f4), so none was kept. Smaller second-stage loads (2u to 2.5u) lowered `midn` but not `decide`, and were slower (g1 to g3). Cross-coupled PMOS in the second stage made the 47 mV case slower (1.16 and 1.28 ns, a2 and a3), because the stage idled further off balance.
 
-## Open issues
+## Open points
 
 - The delay still misses the 0.5 ns budget for comparator and latch at ss_hot (0.94 ns at 47 mV depth, 1.59 ns at 6 mV depth). About 0.3 ns is spent in the first two stages, whose poles are set by sg13_hv devices near 0.2 to 0.6 mS, and the rest in the mirror stage and the inverters. A regenerative stage after the second stage is still untried. Its hysteresis would have to stay below about 3 mV referred to `vin`.
 - The comparator draws 1.31 mA at tt (1.48 mA at ff_cold, 1.56 mA there with a 6 mV threshold). The replica takes 0.59 mA, the three stages 0.65 mA, and the first inverter the rest.
