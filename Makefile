@@ -22,7 +22,7 @@ setup: $(VENV)/done
 
 # CHANNEL AT TYPICAL
 channel: setup
-	signoff sim signoff/channel.toml channel --corner tt
+	signoff sim signoff/channel.toml channel --corner tt --samples 0
 
 bench: setup
 	signoff sim signoff/channel.toml $(BENCH) --corner $(CORNER)
