@@ -13,23 +13,201 @@ xcgp anode gp cap_cmim w=18u l=18u                              ; 0.49 pF, same 
 * TOP MIRROR
 * The input side is a low-voltage cascode (gate on the cascode drain), so both
 * mirror devices sit at the same drain voltage without an extra Vgs of headroom.
-xmt1 xt dn vdd vdd sg13_hv_pmos w=200u l=0.5u ng=40             ; 0.25 V overdrive
-xmt2 dn vcp xt vdd sg13_hv_pmos w=300u l=0.5u ng=60             ; bias-unit density, drain of xmt1 near vdd - 0.37 V
-xmt3 yt dn vdd vdd sg13_hv_pmos w=200u l=0.5u ng=40
-xmt4 hiz vcp yt vdd sg13_hv_pmos w=300u l=0.5u ng=60
+* Under mismatch the mirror error flows through the 2 kohm feedback resistor and
+* moves idle vout off the anode. Every mirror and cascode device is split into 20
+* instances, because the kit draws one length offset per instance whatever its
+* size, and the mirror sources are degenerated with rppd, so the copy comes mostly
+* from resistor matching. The bypass caps keep the degeneration out of the loop
+* above about 250 MHz.
+xmt1_1 xt dn st1 vdd sg13_hv_pmos w=10u l=0.5u ng=2             ; 0.25 V overdrive
+xmt1_2 xt dn st1 vdd sg13_hv_pmos w=10u l=0.5u ng=2
+xmt1_3 xt dn st1 vdd sg13_hv_pmos w=10u l=0.5u ng=2
+xmt1_4 xt dn st1 vdd sg13_hv_pmos w=10u l=0.5u ng=2
+xmt1_5 xt dn st1 vdd sg13_hv_pmos w=10u l=0.5u ng=2
+xmt1_6 xt dn st1 vdd sg13_hv_pmos w=10u l=0.5u ng=2
+xmt1_7 xt dn st1 vdd sg13_hv_pmos w=10u l=0.5u ng=2
+xmt1_8 xt dn st1 vdd sg13_hv_pmos w=10u l=0.5u ng=2
+xmt1_9 xt dn st1 vdd sg13_hv_pmos w=10u l=0.5u ng=2
+xmt1_10 xt dn st1 vdd sg13_hv_pmos w=10u l=0.5u ng=2
+xmt1_11 xt dn st1 vdd sg13_hv_pmos w=10u l=0.5u ng=2
+xmt1_12 xt dn st1 vdd sg13_hv_pmos w=10u l=0.5u ng=2
+xmt1_13 xt dn st1 vdd sg13_hv_pmos w=10u l=0.5u ng=2
+xmt1_14 xt dn st1 vdd sg13_hv_pmos w=10u l=0.5u ng=2
+xmt1_15 xt dn st1 vdd sg13_hv_pmos w=10u l=0.5u ng=2
+xmt1_16 xt dn st1 vdd sg13_hv_pmos w=10u l=0.5u ng=2
+xmt1_17 xt dn st1 vdd sg13_hv_pmos w=10u l=0.5u ng=2
+xmt1_18 xt dn st1 vdd sg13_hv_pmos w=10u l=0.5u ng=2
+xmt1_19 xt dn st1 vdd sg13_hv_pmos w=10u l=0.5u ng=2
+xmt1_20 xt dn st1 vdd sg13_hv_pmos w=10u l=0.5u ng=2
+xmt2_1 dn vcpl xt vdd sg13_hv_pmos w=15u l=0.5u ng=3             ; bias-unit density, 0.33 V across xmt1
+xmt2_2 dn vcpl xt vdd sg13_hv_pmos w=15u l=0.5u ng=3
+xmt2_3 dn vcpl xt vdd sg13_hv_pmos w=15u l=0.5u ng=3
+xmt2_4 dn vcpl xt vdd sg13_hv_pmos w=15u l=0.5u ng=3
+xmt2_5 dn vcpl xt vdd sg13_hv_pmos w=15u l=0.5u ng=3
+xmt2_6 dn vcpl xt vdd sg13_hv_pmos w=15u l=0.5u ng=3
+xmt2_7 dn vcpl xt vdd sg13_hv_pmos w=15u l=0.5u ng=3
+xmt2_8 dn vcpl xt vdd sg13_hv_pmos w=15u l=0.5u ng=3
+xmt2_9 dn vcpl xt vdd sg13_hv_pmos w=15u l=0.5u ng=3
+xmt2_10 dn vcpl xt vdd sg13_hv_pmos w=15u l=0.5u ng=3
+xmt2_11 dn vcpl xt vdd sg13_hv_pmos w=15u l=0.5u ng=3
+xmt2_12 dn vcpl xt vdd sg13_hv_pmos w=15u l=0.5u ng=3
+xmt2_13 dn vcpl xt vdd sg13_hv_pmos w=15u l=0.5u ng=3
+xmt2_14 dn vcpl xt vdd sg13_hv_pmos w=15u l=0.5u ng=3
+xmt2_15 dn vcpl xt vdd sg13_hv_pmos w=15u l=0.5u ng=3
+xmt2_16 dn vcpl xt vdd sg13_hv_pmos w=15u l=0.5u ng=3
+xmt2_17 dn vcpl xt vdd sg13_hv_pmos w=15u l=0.5u ng=3
+xmt2_18 dn vcpl xt vdd sg13_hv_pmos w=15u l=0.5u ng=3
+xmt2_19 dn vcpl xt vdd sg13_hv_pmos w=15u l=0.5u ng=3
+xmt2_20 dn vcpl xt vdd sg13_hv_pmos w=15u l=0.5u ng=3
+xmt3_1 yt dn st3 vdd sg13_hv_pmos w=10u l=0.5u ng=2
+xmt3_2 yt dn st3 vdd sg13_hv_pmos w=10u l=0.5u ng=2
+xmt3_3 yt dn st3 vdd sg13_hv_pmos w=10u l=0.5u ng=2
+xmt3_4 yt dn st3 vdd sg13_hv_pmos w=10u l=0.5u ng=2
+xmt3_5 yt dn st3 vdd sg13_hv_pmos w=10u l=0.5u ng=2
+xmt3_6 yt dn st3 vdd sg13_hv_pmos w=10u l=0.5u ng=2
+xmt3_7 yt dn st3 vdd sg13_hv_pmos w=10u l=0.5u ng=2
+xmt3_8 yt dn st3 vdd sg13_hv_pmos w=10u l=0.5u ng=2
+xmt3_9 yt dn st3 vdd sg13_hv_pmos w=10u l=0.5u ng=2
+xmt3_10 yt dn st3 vdd sg13_hv_pmos w=10u l=0.5u ng=2
+xmt3_11 yt dn st3 vdd sg13_hv_pmos w=10u l=0.5u ng=2
+xmt3_12 yt dn st3 vdd sg13_hv_pmos w=10u l=0.5u ng=2
+xmt3_13 yt dn st3 vdd sg13_hv_pmos w=10u l=0.5u ng=2
+xmt3_14 yt dn st3 vdd sg13_hv_pmos w=10u l=0.5u ng=2
+xmt3_15 yt dn st3 vdd sg13_hv_pmos w=10u l=0.5u ng=2
+xmt3_16 yt dn st3 vdd sg13_hv_pmos w=10u l=0.5u ng=2
+xmt3_17 yt dn st3 vdd sg13_hv_pmos w=10u l=0.5u ng=2
+xmt3_18 yt dn st3 vdd sg13_hv_pmos w=10u l=0.5u ng=2
+xmt3_19 yt dn st3 vdd sg13_hv_pmos w=10u l=0.5u ng=2
+xmt3_20 yt dn st3 vdd sg13_hv_pmos w=10u l=0.5u ng=2
+xmt4_1 hiz vcpl yt vdd sg13_hv_pmos w=15u l=0.5u ng=3
+xmt4_2 hiz vcpl yt vdd sg13_hv_pmos w=15u l=0.5u ng=3
+xmt4_3 hiz vcpl yt vdd sg13_hv_pmos w=15u l=0.5u ng=3
+xmt4_4 hiz vcpl yt vdd sg13_hv_pmos w=15u l=0.5u ng=3
+xmt4_5 hiz vcpl yt vdd sg13_hv_pmos w=15u l=0.5u ng=3
+xmt4_6 hiz vcpl yt vdd sg13_hv_pmos w=15u l=0.5u ng=3
+xmt4_7 hiz vcpl yt vdd sg13_hv_pmos w=15u l=0.5u ng=3
+xmt4_8 hiz vcpl yt vdd sg13_hv_pmos w=15u l=0.5u ng=3
+xmt4_9 hiz vcpl yt vdd sg13_hv_pmos w=15u l=0.5u ng=3
+xmt4_10 hiz vcpl yt vdd sg13_hv_pmos w=15u l=0.5u ng=3
+xmt4_11 hiz vcpl yt vdd sg13_hv_pmos w=15u l=0.5u ng=3
+xmt4_12 hiz vcpl yt vdd sg13_hv_pmos w=15u l=0.5u ng=3
+xmt4_13 hiz vcpl yt vdd sg13_hv_pmos w=15u l=0.5u ng=3
+xmt4_14 hiz vcpl yt vdd sg13_hv_pmos w=15u l=0.5u ng=3
+xmt4_15 hiz vcpl yt vdd sg13_hv_pmos w=15u l=0.5u ng=3
+xmt4_16 hiz vcpl yt vdd sg13_hv_pmos w=15u l=0.5u ng=3
+xmt4_17 hiz vcpl yt vdd sg13_hv_pmos w=15u l=0.5u ng=3
+xmt4_18 hiz vcpl yt vdd sg13_hv_pmos w=15u l=0.5u ng=3
+xmt4_19 hiz vcpl yt vdd sg13_hv_pmos w=15u l=0.5u ng=3
+xmt4_20 hiz vcpl yt vdd sg13_hv_pmos w=15u l=0.5u ng=3
+
+xrt1 vdd st1 vss rppd w=20u l=16.2u b=0                         ; 214 ohm, 0.14 V drop at tt
+xrt3 vdd st3 vss rppd w=20u l=16.2u b=0
+xct1 st1 vdd cap_cmim w=44.7u l=44.7u                          ; 3 pF, zero at 250 MHz
+xct3 st3 vdd cap_cmim w=44.7u l=44.7u
 
 * BOTTOM MIRROR
-xmb1 xb dp vss vss sg13_hv_nmos w=240u l=1u ng=48               ; long and wide, short hv NMOS has low output resistance
-xmb2 dp vcn xb vss sg13_hv_nmos w=240u l=1u ng=48               ; bias-unit density, drain of xmb1 near 0.34 V
-xmb3 yb dp vss vss sg13_hv_nmos w=240u l=1u ng=48
-xmb4 hiz vcn yb vss sg13_hv_nmos w=240u l=1u ng=48
+xmb1_1 xb dp sb1 vss sg13_hv_nmos w=12u l=1u ng=2               ; long and wide, short hv NMOS has low output resistance
+xmb1_2 xb dp sb1 vss sg13_hv_nmos w=12u l=1u ng=2
+xmb1_3 xb dp sb1 vss sg13_hv_nmos w=12u l=1u ng=2
+xmb1_4 xb dp sb1 vss sg13_hv_nmos w=12u l=1u ng=2
+xmb1_5 xb dp sb1 vss sg13_hv_nmos w=12u l=1u ng=2
+xmb1_6 xb dp sb1 vss sg13_hv_nmos w=12u l=1u ng=2
+xmb1_7 xb dp sb1 vss sg13_hv_nmos w=12u l=1u ng=2
+xmb1_8 xb dp sb1 vss sg13_hv_nmos w=12u l=1u ng=2
+xmb1_9 xb dp sb1 vss sg13_hv_nmos w=12u l=1u ng=2
+xmb1_10 xb dp sb1 vss sg13_hv_nmos w=12u l=1u ng=2
+xmb1_11 xb dp sb1 vss sg13_hv_nmos w=12u l=1u ng=2
+xmb1_12 xb dp sb1 vss sg13_hv_nmos w=12u l=1u ng=2
+xmb1_13 xb dp sb1 vss sg13_hv_nmos w=12u l=1u ng=2
+xmb1_14 xb dp sb1 vss sg13_hv_nmos w=12u l=1u ng=2
+xmb1_15 xb dp sb1 vss sg13_hv_nmos w=12u l=1u ng=2
+xmb1_16 xb dp sb1 vss sg13_hv_nmos w=12u l=1u ng=2
+xmb1_17 xb dp sb1 vss sg13_hv_nmos w=12u l=1u ng=2
+xmb1_18 xb dp sb1 vss sg13_hv_nmos w=12u l=1u ng=2
+xmb1_19 xb dp sb1 vss sg13_hv_nmos w=12u l=1u ng=2
+xmb1_20 xb dp sb1 vss sg13_hv_nmos w=12u l=1u ng=2
+xmb2_1 dp vcnl xb vss sg13_hv_nmos w=12u l=1u ng=2               ; bias-unit density, 0.35 V across xmb1
+xmb2_2 dp vcnl xb vss sg13_hv_nmos w=12u l=1u ng=2
+xmb2_3 dp vcnl xb vss sg13_hv_nmos w=12u l=1u ng=2
+xmb2_4 dp vcnl xb vss sg13_hv_nmos w=12u l=1u ng=2
+xmb2_5 dp vcnl xb vss sg13_hv_nmos w=12u l=1u ng=2
+xmb2_6 dp vcnl xb vss sg13_hv_nmos w=12u l=1u ng=2
+xmb2_7 dp vcnl xb vss sg13_hv_nmos w=12u l=1u ng=2
+xmb2_8 dp vcnl xb vss sg13_hv_nmos w=12u l=1u ng=2
+xmb2_9 dp vcnl xb vss sg13_hv_nmos w=12u l=1u ng=2
+xmb2_10 dp vcnl xb vss sg13_hv_nmos w=12u l=1u ng=2
+xmb2_11 dp vcnl xb vss sg13_hv_nmos w=12u l=1u ng=2
+xmb2_12 dp vcnl xb vss sg13_hv_nmos w=12u l=1u ng=2
+xmb2_13 dp vcnl xb vss sg13_hv_nmos w=12u l=1u ng=2
+xmb2_14 dp vcnl xb vss sg13_hv_nmos w=12u l=1u ng=2
+xmb2_15 dp vcnl xb vss sg13_hv_nmos w=12u l=1u ng=2
+xmb2_16 dp vcnl xb vss sg13_hv_nmos w=12u l=1u ng=2
+xmb2_17 dp vcnl xb vss sg13_hv_nmos w=12u l=1u ng=2
+xmb2_18 dp vcnl xb vss sg13_hv_nmos w=12u l=1u ng=2
+xmb2_19 dp vcnl xb vss sg13_hv_nmos w=12u l=1u ng=2
+xmb2_20 dp vcnl xb vss sg13_hv_nmos w=12u l=1u ng=2
+xmb3_1 yb dp sb3 vss sg13_hv_nmos w=12u l=1u ng=2
+xmb3_2 yb dp sb3 vss sg13_hv_nmos w=12u l=1u ng=2
+xmb3_3 yb dp sb3 vss sg13_hv_nmos w=12u l=1u ng=2
+xmb3_4 yb dp sb3 vss sg13_hv_nmos w=12u l=1u ng=2
+xmb3_5 yb dp sb3 vss sg13_hv_nmos w=12u l=1u ng=2
+xmb3_6 yb dp sb3 vss sg13_hv_nmos w=12u l=1u ng=2
+xmb3_7 yb dp sb3 vss sg13_hv_nmos w=12u l=1u ng=2
+xmb3_8 yb dp sb3 vss sg13_hv_nmos w=12u l=1u ng=2
+xmb3_9 yb dp sb3 vss sg13_hv_nmos w=12u l=1u ng=2
+xmb3_10 yb dp sb3 vss sg13_hv_nmos w=12u l=1u ng=2
+xmb3_11 yb dp sb3 vss sg13_hv_nmos w=12u l=1u ng=2
+xmb3_12 yb dp sb3 vss sg13_hv_nmos w=12u l=1u ng=2
+xmb3_13 yb dp sb3 vss sg13_hv_nmos w=12u l=1u ng=2
+xmb3_14 yb dp sb3 vss sg13_hv_nmos w=12u l=1u ng=2
+xmb3_15 yb dp sb3 vss sg13_hv_nmos w=12u l=1u ng=2
+xmb3_16 yb dp sb3 vss sg13_hv_nmos w=12u l=1u ng=2
+xmb3_17 yb dp sb3 vss sg13_hv_nmos w=12u l=1u ng=2
+xmb3_18 yb dp sb3 vss sg13_hv_nmos w=12u l=1u ng=2
+xmb3_19 yb dp sb3 vss sg13_hv_nmos w=12u l=1u ng=2
+xmb3_20 yb dp sb3 vss sg13_hv_nmos w=12u l=1u ng=2
+xmb4_1 hiz vcnl yb vss sg13_hv_nmos w=12u l=1u ng=2
+xmb4_2 hiz vcnl yb vss sg13_hv_nmos w=12u l=1u ng=2
+xmb4_3 hiz vcnl yb vss sg13_hv_nmos w=12u l=1u ng=2
+xmb4_4 hiz vcnl yb vss sg13_hv_nmos w=12u l=1u ng=2
+xmb4_5 hiz vcnl yb vss sg13_hv_nmos w=12u l=1u ng=2
+xmb4_6 hiz vcnl yb vss sg13_hv_nmos w=12u l=1u ng=2
+xmb4_7 hiz vcnl yb vss sg13_hv_nmos w=12u l=1u ng=2
+xmb4_8 hiz vcnl yb vss sg13_hv_nmos w=12u l=1u ng=2
+xmb4_9 hiz vcnl yb vss sg13_hv_nmos w=12u l=1u ng=2
+xmb4_10 hiz vcnl yb vss sg13_hv_nmos w=12u l=1u ng=2
+xmb4_11 hiz vcnl yb vss sg13_hv_nmos w=12u l=1u ng=2
+xmb4_12 hiz vcnl yb vss sg13_hv_nmos w=12u l=1u ng=2
+xmb4_13 hiz vcnl yb vss sg13_hv_nmos w=12u l=1u ng=2
+xmb4_14 hiz vcnl yb vss sg13_hv_nmos w=12u l=1u ng=2
+xmb4_15 hiz vcnl yb vss sg13_hv_nmos w=12u l=1u ng=2
+xmb4_16 hiz vcnl yb vss sg13_hv_nmos w=12u l=1u ng=2
+xmb4_17 hiz vcnl yb vss sg13_hv_nmos w=12u l=1u ng=2
+xmb4_18 hiz vcnl yb vss sg13_hv_nmos w=12u l=1u ng=2
+xmb4_19 hiz vcnl yb vss sg13_hv_nmos w=12u l=1u ng=2
+xmb4_20 hiz vcnl yb vss sg13_hv_nmos w=12u l=1u ng=2
+
+xrb1 sb1 vss vss rppd w=20u l=10.7u b=0                         ; 143 ohm, 0.09 V drop at tt
+xrb3 sb3 vss vss rppd w=20u l=10.7u b=0
+xcb1 sb1 vss cap_cmim w=44.7u l=44.7u                          ; 3 pF, zero at 370 MHz
+xcb3 sb3 vss cap_cmim w=44.7u l=44.7u
+
+* CASCODE BIAS
+* The cascode gates must sit one degeneration drop further from the rail than
+* the shared vcn and vcp, so each comes from a diode above a matched drop.
+xrtb vdd rtb vss rppd w=2u l=57.4u b=0                          ; 0.15 V at 20 uA
+xqtb vcpl vcpl rtb vdd sg13_hv_pmos w=8u l=2u ng=1              ; Vsg sets the xmt1 drain
+xstb vcpl vbn vss vss sg13_hv_nmos w=8u l=1u ng=2               ; 2 bias units
+xrbb rbb vss vss rppd w=2u l=38.2u b=0                          ; 0.1 V at 20 uA
+xqbb vcnl vcnl rbb vss sg13_hv_nmos w=1.8u l=2u ng=1            ; Vgs sets the xmb1 drain
+xsbb vcnl vbp vdd vdd sg13_hv_pmos w=20u l=1u ng=2              ; 2 bias units
 
 * COMPENSATION
 * In the high range the free plate of xccl is held at vref, which is also the
 * DC level of hiz (the two diamonds skew in opposite directions), so a range
 * change moves almost no charge.
-xcc hiz vss cap_cmim w=18u l=18u                                ; 0.49 pF, 150 MHz in the high range
-xccl cfree vss cap_cmim w=47u l=47u                             ; 3.3 pF added in the low range
+xcc hiz vss cap_cmim w=20u l=20u                                ; 0.6 pF, margin for the mirror doublets
+xccl cfree vss cap_cmim w=51.6u l=51.6u                         ; 4.0 pF added in the low range
 xsn3 hiz rb cfree vss sg13_hv_nmos w=60u l=0.45u ng=12          ; 37 ohm, zero above 1 GHz
 xsp3 hiz rh cfree cfree sg13_hv_pmos w=45u l=0.4u ng=9          ; equal charge with xsn3
 xsn4 vref rh cfree vss sg13_hv_nmos w=2u l=0.45u ng=1           ; hold switch, small charge into vref

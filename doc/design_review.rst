@@ -142,13 +142,15 @@ run on the circuit as built.
        threshold reference, so single photoelectrons are lost or tpulse sticks.
      - serious
      - Confirmed: under mismatch 7 of 16 samples miss a low-range photoelectron at a 3 uA threshold
-       (single_low bench, ``signoff run``, schematic). The same budget bites in the high range: one
-       sample in 16 of function_mismatch idles 40 mV below the anode and counts 3 pulses.
+       (single_low bench, ``signoff run``, schematic). The same budget bit in the high range: one
+       sample in 16 of function_mismatch idled 40 mV below the anode through mirror mismatch in
+       the amplifier and counted 3 pulses. Split and degenerated mirrors now hold vout within
+       9.4 mV of the anode over 16 samples, and function_mismatch is met.
        The replica and a single reference leg for vref and vref_thr remove the systematic part.
        The auto-zero of the comparator during reset is not built; it needs a reset input on the
        comparator, which changes the block's ports and goes through review first.
-     - own rows single_low_mismatch and single_low_hold_mismatch, and function_mismatch (all
-       listed in signoff/pending)
+     - own rows single_low_mismatch and single_low_hold_mismatch (listed in signoff/pending),
+       function_mismatch
    * - S5
      - The threshold current also flows through the 16.5 kohm vref_thr source, so the real depth
        is about nine times the intended one.

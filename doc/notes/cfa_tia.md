@@ -21,7 +21,7 @@ The idle offset of the diamond is `vref` + |Vgs,p| - Vgs,n. At the skewed MOS co
 
 ## Current figures
 
-After the linearity changes, whole channel, hand ngspice runs of the flattened decks (schematic). The decks were scratch copies of the flattened signoff decks and are not kept.
+Figures after the first linearity round, whole channel, hand ngspice runs of the flattened decks (schematic). The degenerated mirrors further down change bandwidth, pulse height and linearity as listed there. The decks were scratch copies of the flattened signoff decks and are not kept.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
@@ -55,10 +55,32 @@ The channel bench gives pulses 2, hold_high 1.010, hold_low 1.007 and reset_pct 
 
 **Second linearity round, not kept.** A stronger sinking PMOS in the output buffer (xmp4 390u, xmn4 70u, drivers rebalanced) and 0.6 pF gate caps brought the `vout` depths from 1.91% to 1.56% and `vhold` from 4.83% to 4.56% (full linearity deck at tt, schematic, local baseline before each photon). In the whole channel with the stretcher's input filter the high range then peaked 1.025 dB at ff_cold against the 1 dB limit (`signoff run`, schematic), so the cell went back to the first round. The round also showed that about 1% of the 8 PE ratio comes from the comparator switching at the 1 PE peak, through the 0.5 ohm supply lead and the shared bias lines (shortened channel deck: 0.972 as built, 0.981 without the comparator). Decoupling caps on the bias lines changed it by under 0.1%.
 
+**Mirror mismatch at idle.** Over the 16 mismatch samples at tt `vout` idled -40.2 to +29.9 mV off the anode (18.9 mV rms, op of the whole-channel decks, schematic). Turning the kit's mismatch off device by device showed that the mirrors carry all of it, and that the top pair xmt1/xmt3 carries most (sample 6 went from -40.2 to -9.3 mV with only that pair matched). The input devices, the output buffer and the feedback path add nothing. The kit draws the length offset (3 nm, one sigma) once per instance whatever its width or finger count, so a 0.5u mirror device gets a 0.6% current error from its length alone, against about 0.3% from its threshold.
+
+**Split mirrors.** Splitting each mirror and cascode device into 20 instances at the same total size left the AC unchanged (0.56 / 0.75 dB peaking at ff_cold) and gave 10.1 mV rms and 24.5 mV worst case. The threshold part is then left, and doubling the mirror lengths to cut it raised the peaking at ff_cold to 4.1 dB through the lower mirror pole (3.2 dB with the top pair alone). Note that changing the instance count reshuffles the seeded draws of the whole channel, so a sample number names a different set of devices before and after.
+
+**Degenerated mirrors.** The mirror sources now sit on rppd (214 ohm top, 143 ohm bottom, 0.14 and 0.09 V at tt), with a 3 pF cap_cmim from each source to its rail. The cascode gates move by the same drop, so each comes from a local diode (xqtb, xqbb) fed by two bias units through an rppd scaled to the degeneration. This gave 5.2 mV rms and 9.4 mV worst case over the 16 samples, a factor of 3.6 in rms and 4.3 in the worst case. Without the bypass caps the peaking at ff_cold rose to 1.3 / 1.5 dB, and 9.6 pF caps brought it only to 0.78 / 1.03 dB. We raised xcc to 0.6 pF and xccl to 4.0 pF instead, which gives 0.47 / 0.48 dB at ff_cold at the cost of bandwidth (123 MHz at tt, 99 MHz at ss_cold) and about 14% of the high-range pulse height at tt. At ss_cold xmn2 keeps 90 mV above its saturation voltage (280 mV before), because `dn` moves down by the top drop.
+
+The degenerated cell gave the figures below (whole channel, hand ngspice runs of the flattened decks, schematic, figures from `measure.post`). Every one of the 16 mismatch samples counts 2 pulses.
+
+| Figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| zt high / low (ohm) | 1993 / 249.7 | | 2189 / 275.5 | 1782 / 223.3 |
+| bw high (MHz) | 123 | | 99 | 150 |
+| peaking high / low (dB) | 0.19 / 0.05 | | 0 / 0 | 0.47 / 0.48 |
+| pulses | 2 | 2 | 2 | 2 |
+| hold_high / hold_low | 0.911 / 0.902 | 0.882 / 0.859 | 0.956 / 0.955 | 0.930 / 0.928 |
+| reset_pct | 1.07 | 0.26 | 0.89 | 1.23 |
+| high-range `vout` pulse (mV) | 83.2 | 73.6 | 76.9 | 90.2 |
+
+At tt the linearity row reads 2.21% (1.35% with the split mirrors alone) and noise 0.96% of an 83.1 mV SPE peak. The mean supply current over the 16 samples rose from 5.187 to 5.199 mA.
+
+The offsets over the 16 samples were -40.2 to +29.9 mV before and -9.4 to +8.0 mV after (op at tt, whole-channel decks, schematic). Changing the instance count reshuffles the seeded draws, so only the spread compares like with like. The shared `vcn` and `vcp` ports are no longer used inside the cell.
+
 ## Open points
 
 - The idle offset between `hiz` and `vout` is a few mV at tt but about +57 mV at ss_hot and -39 mV at ff_cold, so the low-range plate held at `vref` moves some charge on a range change there.
-- Under mismatch `vout` idles up to 40 mV below the anode, because the mirror mismatch current of the 647 uA output pair flows through the 2 kohm feedback resistor (mismatch sample 6 at tt). That uses most of the comparator's 51 mV depth at half a photoelectron.
+- The degenerated mirrors cost pulse height: the high-range single photoelectron is about 83 mV at tt instead of about 97 mV, because the bandwidth fell from about 150 to 123 MHz. At ss_cold xmn2 keeps only 90 mV above its saturation voltage.
 - A range change still gives a short glitch at `vout` while neither gate conducts fully: -162 mV for about 3 ns when going to the high range at tt. `vout` is back within 2 mV after 22 ns at tt and 99 ns at ss_cold.
 - The `vout` depths fit within 1.9% at tt. With the stretcher's input filter and wider input pair the channel meets the linearity row (1.33%, `signoff run` at tt), but partly because the held/vout ratio now bends the other way, so the row will move with either block.
 - The range-change glitch has not been rechecked at the other corners since the output buffer was resized.

@@ -17,4 +17,4 @@ What each attempt showed:
 
 - Attempt 4 meets the row, but not by a flat stretcher. Its held/vout ratio is 0.863 at N = 1, falls to 0.843 at N = 3 and 4 and rises to 0.853 at N = 8, a spread of 2.4%. That bend partly offsets the curvature of the `vout` depths, so with a perfectly linear `vout` the ratio alone would give about 2.5%. A change to either block moves the row. A second round on the amplifier output buffer (1.56% on `vout`) was not kept, because together with the stretcher's input filter it peaked 1.025 dB at ff_cold in the high range.
 
-The row is met at 1.33% and is no longer listed as open.
+The row is met. After the amplifier's mirrors were degenerated to cut the DC offset under mismatch, it reads 2.21% (`signoff run`, tt, schematic), because the lower bandwidth changes the shape of the `vout` pulse. It is no longer listed as open.
