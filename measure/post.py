@@ -139,6 +139,18 @@ def power(folder, parameters):
 
 
 # WHOLE CHANNEL
+def timing_edges(time, tpulse, supply):
+    return signals.rising_edges(time, tpulse, 0.3 * supply, 0.5 * supply)
+
+
+def held_event(time, vout, vhold, photon):
+    """Depth of vout below its idle level and the held amplitude 290 ns later."""
+    idle = signals.mean_over(time, vout, photon - 20e-9, photon - 1e-9)
+    depth, _ = signals.negative_peak(time, vout, photon, photon + 30e-9, idle)
+    held = signals.value_at(time, vhold, photon - 10e-9) - signals.value_at(time, vhold, photon + 290e-9)
+    return depth, held
+
+
 def channel(folder, parameters):
     first, second, quiet0, quiet1, window, dark_start, supply = need(
         parameters, "tphoton1", "tphoton2", "trange", "trearm", "twindow", "tdark", "vdd")
@@ -147,16 +159,14 @@ def channel(folder, parameters):
     time = np.real(plot["time"])
     vout, vhold, tpulse = (np.real(plot[name]) for name in ("v(vout)", "v(vhold)", "v(tpulse)"))
 
-    edges = signals.rising_edges(time, tpulse, 0.3 * supply, 0.5 * supply)
+    edges = timing_edges(time, tpulse, supply)
     counted = signals.count_pulses(edges, [first, second], window, dark_start, (quiet0, quiet1))
     for name, value in counted.items():
         emit(name, value)
 
     held_by_range = {}
     for name, photon in (("high", first), ("low", second)):
-        idle = signals.mean_over(time, vout, photon - 20e-9, photon - 1e-9)
-        depth, _ = signals.negative_peak(time, vout, photon, photon + 30e-9, idle)
-        held = signals.value_at(time, vhold, photon - 10e-9) - signals.value_at(time, vhold, photon + 290e-9)
+        depth, held = held_event(time, vout, vhold, photon)
         held_by_range[name] = held
         emit(f"vout_{name}_mv", depth * 1e3)
         emit(f"held_{name}_mv", held * 1e3)
@@ -173,20 +183,17 @@ def single_low(folder, parameters):
     plot = rawfile.single(os.path.join(folder, "single_low.raw"))
     time = np.real(plot["time"])
     vout, vhold, tpulse = (np.real(plot[name]) for name in ("v(vout)", "v(vhold)", "v(tpulse)"))
-    edges = signals.rising_edges(time, tpulse, 0.3 * supply, 0.5 * supply)
-    counted = signals.count_pulses(edges, [photon], window, dark_start, (0.0, 0.0))
+    counted = signals.count_pulses(timing_edges(time, tpulse, supply), [photon], window, dark_start, (0.0, 0.0))
     emit("pulses", counted["pulses"])
     emit("missed_events", counted["missed_events"])
-    idle = signals.mean_over(time, vout, photon - 20e-9, photon - 1e-9)
-    depth, _ = signals.negative_peak(time, vout, photon, photon + 30e-9, idle)
-    held = signals.value_at(time, vhold, photon - 10e-9) - signals.value_at(time, vhold, photon + 290e-9)
+    depth, held = held_event(time, vout, vhold, photon)
     emit("vout_mv", depth * 1e3)
     emit("held_mv", held * 1e3)
     emit("hold", held / depth)
 
 
-BENCHES = {"tia_ac": tia_ac, "single_low": single_low, "noise": noise, "jitter": jitter, "linearity": linearity,
-           "power": power, "channel": channel}
+BENCHES = {"tia_ac": tia_ac, "noise": noise, "jitter": jitter, "linearity": linearity,
+           "power": power, "channel": channel, "single_low": single_low}
 
 
 def main(arguments):
