@@ -1,8 +1,5 @@
 * BOARD AROUND THE CHANNEL
-* Everything a bench shares: supply lead, bias and threshold sources, pin
-* loads, the SiPM cathode supply with its filter and the pin drivers' source
-* resistance. A deck sets ithreshold and drives the nodes range and
-* reset_drive.
+* A deck sets ithreshold and drives the nodes range and reset_drive.
 .include bench/sipm.spice
 .include bench/fixture.spice
 .include cells/sipm_channel.spice

@@ -4,7 +4,7 @@
 
 The comparator contains a half-scale copy of the amplifier's input stage (xmn1, xmp1, their bias devices, and the output pair xmn2 and xmp2) driven from `vref_thr`. Every device keeps the finger width, l and current per finger of its original, so each Vgs is the same and the output (`replica`) sits at the idle anode level. The output pair drains sit on diode loads at half the size of the amplifier's mirror input devices, which puts them near the same voltages (2.37 V and 0.85 V at tt). The replica draws about 0.59 mA. The threshold rppd is two segments of w=2u, l=7.325u, the geometry of the 2 kohm feedback path, from `replica` to the `threshold` pin, and the bench draws its current out of that pin. A 0.22 pF cap_cmim on the pin node absorbs kickback from the preamp. Three NMOS differential stages compare `vin` with the pin node. The first two have PMOS diode loads and the third, at 300 uA, has a current-mirror load driving `decide`. Two inverters, the first small and skewed high, give `tpulse`.
 
-Hysteresis is applied in the second stage. While `tpulse` is high, an NMOS gated by `tpulse` takes about 0.6 uA from `midn`, so `vin` must come back a few mV above the threshold before `tpulse` falls. The current is off at idle, so the set point does not move, and nothing loads `decide` or `sense`. The mirror output device is 6% narrower than its diode. That keeps `decide` low when `vin` idles only 6 mV above the threshold at ff_cold.
+Hysteresis is applied in the second stage. While `tpulse` is high, an NMOS gated by `tpulse` takes about 0.6 uA from `midn`, so `vin` must come back above the threshold before `tpulse` falls. The hysteresis is about 0.4 mV at DC (slow triangle on `vin`, schematic, hand ngspice run at tt). The current is off at idle, so the set point does not move, and nothing loads `decide` or `sense`. The mirror output device is 6% narrower than its diode. That keeps `decide` low when `vin` idles only 6 mV above the threshold at ff_cold.
 
 The bias mirror takes the 20 uA bench current into two NMOS units with a self-biased cascode. The rppd between the pin and `vbn` sets `vcn`, and a second leg makes `vbp` and `vcp` the same way. A ten-unit PMOS cascode leg pushes 100 uA into a 13.5 kohm rppd with 5 pF of cap_cmim, which gives `vref`. `vref_thr` is taken from the same node through a 5.2 kohm rppd and 2 pF, so it carries no DC current and equals `vref` at DC.
 

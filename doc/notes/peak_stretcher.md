@@ -17,7 +17,7 @@ The ADC follower is a PMOS source follower in its own n-well with its bulk at vh
 
 ## Results
 
-All figures are from the schematic. The channel rows come from the whole channel (hand ngspice runs of the flattened signoff decks, bench SiPM at the input, comparator `tpulse` as the trigger), evaluated by `measure.post`. The decks were scratch copies of the flattened signoff decks and are not kept.
+All figures are from the schematic. The channel rows come from the whole channel (hand ngspice runs of the flattened signoff decks, bench SiPM at the input, comparator `tpulse` as the trigger), evaluated by `measure.post`. The decks were scratch copies of the flattened signoff decks and are not kept. They carried the amplifier before its mirrors were degenerated. The signed-off figures with the present amplifier are in the README (`signoff run signoff/channel.toml`, schematic): hold ratios 0.86 to 0.96, reset_pct 0.3 to 1.2% and linearity 2.21%.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Target |
 |---|---|---|---|---|---|
