@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml %.inc.toml,$(wildcard signoff/*.toml))
 BENCH ?= channel
 CORNER ?= tt
 
-.PHONY: all setup channel bench test pytest signoff pending plots clean
+.PHONY: all setup channel bench test pytest signoff pending plots layout crossings clean
 
 all: test
 
@@ -27,8 +27,14 @@ channel: setup
 bench: setup
 	signoff sim signoff/channel.toml $(BENCH) --corner $(CORNER)
 
+# LAYOUT
+# Rebuilt on every call, because a planted fault patches the script and the
+# extraction must follow it.
+layout:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/cfa_tia.py
+
 # TESTS AND SIGN-OFF
-test: pytest pending signoff
+test: layout pytest pending signoff
 
 pytest: setup
 	python3 -m pytest -q tests
@@ -48,6 +54,13 @@ plots: setup
 	# A missed row does not stop the plots; a run that wrote no raw file does, in measure.plots.
 	-for bench in tia_ac channel linearity; do signoff sim signoff/channel.toml $$bench --corner tt; done
 	python3 -m measure.plots
+
+# CROSSINGS, OUTSIDE CI
+# Each block's shortest bench once at every crossing corner, into its own folder.
+CROSSING_BENCHES := bias_start follower_dc tia_ac single_low channel
+
+crossings: setup
+	signoff sim signoff/crossings/blocks.toml $(CROSSING_BENCHES) -j 2 --out build/signoff/crossings
 
 clean:
 	rm -rf build

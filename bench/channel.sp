@@ -5,6 +5,8 @@
 .param treadreset=750n
 
 * SEQUENCE
+* Reset is asserted and the range pin driven through the operating point, so
+* the arm latch starts clear. bench/nodeset.spice starts tpulse low.
 Vrange range 0 pwl(0 {vdd} {trange} {vdd} {trange + 1n} 0)
 Vreset reset_drive 0 pwl(0 {vdd} 100n {vdd} 101n 0 600n 0 601n {vdd} 650n {vdd} 651n 0
 + {trearm} 0 {trearm + 1n} {vdd} 1050n {vdd} 1051n 0)

@@ -3,6 +3,8 @@
 .param ithreshold=23.5u
 .param tphoton=150n
 
+* Reset is asserted and the range pin driven through the operating point, so
+* the arm latch starts clear. bench/nodeset.spice starts tpulse low.
 Vrange range 0 {vdd}
 Vreset reset_drive 0 pulse({vdd} 0 100n 1n 1n 1 2)
 

@@ -3,6 +3,8 @@
 .param ithreshold=3u
 .param tfirst=150n tslot=450n tread=300n events=8
 
+* Reset is asserted and the range pin driven through the operating point, so
+* the arm latch starts clear. bench/nodeset.spice starts tpulse low.
 Vrange range 0 0
 
 * Reset is released 50 ns before each photon and set again 10 ns after the read.

@@ -3,6 +3,8 @@
 .param ithreshold=3u
 .param tphoton=300n twindow=30n tdark=100n
 
+* Reset is asserted and the range pin driven through the operating point, so
+* the arm latch starts clear. bench/nodeset.spice starts tpulse low.
 Vrange range 0 0
 Vreset reset_drive 0 pwl(0 {vdd} 100n {vdd} 101n 0)
 

@@ -3,6 +3,8 @@
 .param ithreshold=23.5u
 .param fref=100k
 
+* Reset is asserted and the range pin driven through the operating point, so
+* the arm latch starts clear. bench/nodeset.spice starts tpulse low.
 Vrange range 0 {vdd}
 Vreset reset_drive 0 {vdd}
 

@@ -1,4 +1,4 @@
-.subckt peak_stretcher vdd vss vin trigger reset hold vbn vbp
+.subckt peak_stretcher vdd vss vin trigger reset hold sense vbn vbp
 
 * BIAS DECOUPLING
 xvbpdec vbp vdd cap_cmim w=36u l=36u                            ; 2 pF
@@ -15,21 +15,31 @@ xcin vinf vss cap_cmim w=25.8u l=25.8u                          ; 1 pF, 0.5 ns w
 * The input pair drains are cascoded. Once the latch is set and vin
 * returns, the first stage saturates, and without the cascode its swing
 * couples through the input device's gate-drain capacitance into hold.
+* The cascodes sit in wells of their own. With their wells on vdd the body
+* effect raised fcas with the supply, and at 3.63 V and 85 C xinn ran at
+* 0.24 V across and lost most of its gain.
 xtail tail vbp vdd vdd sg13_hv_pmos w=200u l=1u ng=20          ; 20 units, 200 uA
 xinp dcas vinf tail tail sg13_hv_pmos w=80u l=1u ng=8          ; long, wide linear range at 100 uA
-xinn fcas hold tail tail sg13_hv_pmos w=80u l=1u ng=8
-xcasp diode repl dcas vdd sg13_hv_pmos w=20u l=0.4u ng=4
-xcasn first repl fcas vdd sg13_hv_pmos w=20u l=0.4u ng=4
+xinn fcas sense tail tail sg13_hv_pmos w=80u l=1u ng=8
+xcasp diode repl dcas dcas sg13_hv_pmos w=20u l=0.4u ng=4         ; own well
+xcasn first repl fcas fcas sg13_hv_pmos w=20u l=0.4u ng=4         ; own well
 xload1 diode diode vss vss sg13_hv_nmos w=20u l=1u ng=4
 xload2 first diode vss vss sg13_hv_nmos w=20u l=1u ng=4
-xclamp1 first first clampmid vss sg13_hv_nmos w=20u l=0.45u ng=4  ; two diodes clamp first
-xclamp2 clampmid clampmid vss vss sg13_hv_nmos w=20u l=0.45u ng=4
+
+* WIND-UP CLAMP
+* After the latch the integrator drives gate to vss and first upwards. A
+* diode from first to gate stops first one Vgs above gate, near 1 V. Left
+* to rise to 1.6 V it pulled fcas up with it, xinn went into triode, and
+* the change of its gate charge raised hold by up to 22 mV over 300 ns.
+* The diode is off in every other state, since first stays below gate + Vt.
+xclamp first first gate vss sg13_hv_nmos w=20u l=0.45u ng=4      ; takes the 200 uA of a saturated first stage
 
 * OTA SECOND STAGE
 xsecond gate first vss vss sg13_hv_nmos w=40u l=0.45u ng=8      ; twice the sink, same density
-xsecload gate vbp vdd vdd sg13_hv_pmos w=200u l=1u ng=20        ; 20 units, or the first stage overpowers it in reset
-xrc first cc vss rppd w=1u l=7u                                 ; about 1.9 kohm, 45 deg at ff_cold
-xcc cc gate cap_cmim w=73u l=73u                                ; 8 pF
+xsecload secsrc vbp vdd vdd sg13_hv_pmos w=200u l=1u ng=20      ; 20 units, or the first stage overpowers it in reset
+xseccas gate repl secsrc vdd sg13_hv_pmos w=40u l=0.45u ng=8     ; keeps the gate swing off vbp
+xrc first cc vss rppd w=1u l=7u                                 ; about 1.9 kohm, sets the tracking crossover
+xcc cc gate cap_cmim w=103u l=103u                              ; 16 pF, zero near 5 MHz for the armed margin
 
 * INTEGRATOR RESET
 * While reset is asserted the shorted Miller capacitor leaves a
@@ -45,24 +55,25 @@ xcascode hold cascode follow vss sg13_hv_nmos w=10u l=0.45u ng=2  ; small, follo
 xreplsrc cascode vbp vdd vdd sg13_hv_pmos w=10u l=1u ng=1       ; 1 unit, 10 uA
 xrepl cascode cascode repl vss sg13_hv_nmos w=2u l=0.45u ng=1
 xrepr repl vss vss rppd w=1u l=170u                             ; about 45 kohm, 0.45 V
-xrepc repl vss cap_cmim w=18u l=18u                             ; 0.5 pF, quiets the cascode gates
+xrepc repl vss cap_cmim w=36u l=36u                             ; 2 pF, quiets the cascode gates that follow and gate kick
 
 * STANDING CURRENT
-xstand follow vbp vdd vdd sg13_hv_pmos w=80u l=1u ng=8          ; 8 units, 80 uA
+xstand standsrc vbp vdd vdd sg13_hv_pmos w=80u l=1u ng=8        ; 8 units, 80 uA
+xstandcas follow repl standsrc vdd sg13_hv_pmos w=10u l=0.45u ng=2  ; small, little load on follow
 
 * FOLLOWER CLAMP
-* With the sink off, follow would rise to vdd and put the standing
-* sources into triode. Their gate charge then moves vbp, and with it
-* vref and vout, by several millivolts for hundreds of nanoseconds.
-xfclamp1 follow follow fclampmid vss sg13_hv_nmos w=10u l=0.45u ng=2  ; small, little load on follow
-xfclamp2 fclampmid fclampmid vss vss sg13_hv_nmos w=10u l=0.45u ng=2
+* With the sink off, follow rises by about 1.3 V. The cascode takes that
+* swing, so the standing source moves by about 0.14 V instead and its
+* gate charge stays off vbp. The clamp keeps follow near 1.95 V at tt.
+xfclamp follow repl vss vdd sg13_hv_pmos w=16u l=0.45u ng=4      ; small, little load on follow
 
 * RESET CURRENT
 * Two units of the standing current are steered into hold during reset.
 * The sink current is the same in both states, so at release the
 * cascode current falls back to the armed current without the OTA
 * having to move.
-xrstsrc steer vbp vdd vdd sg13_hv_pmos w=20u l=1u ng=2          ; 2 units, 20 uA
+xrstsrc rstsrc vbp vdd vdd sg13_hv_pmos w=20u l=1u ng=2         ; 2 units, 20 uA
+xrstcas steer repl rstsrc vdd sg13_hv_pmos w=4u l=0.45u ng=1       ; keeps the steer swing off vbp
 xrsthold hold resetb steer vdd sg13_hv_pmos w=4u l=0.4u ng=1
 xrstfollow follow reset steer vdd sg13_hv_pmos w=4u l=0.4u ng=1
 

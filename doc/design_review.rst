@@ -166,3 +166,75 @@ run on the circuit as built.
      - Not built yet. The layout of cfa_tia must extract or calculate the feedback path's wiring
        resistance, put it in the simulated netlist and trim the rppd length by it.
      - layout of cfa_tia (listed in signoff/pending)
+
+Review of the port and bias change
+----------------------------------
+
+Two loops close inside listed cells, and a deck can't split a node of a listed cell or of its
+extraction, so each loop's break point became a port pair joined in ``sipm_channel``: ``fb`` on
+cfa_tia (the top of both feedback paths, joined to ``vout``) and ``sense`` on peak_stretcher (the
+OTA's inverting input, joined to ``hold``). The comparator and the stretcher kicked the shared bias
+lines (finding C1 below), so every block got bias lines of its own from local legs of the bias
+mirror. Before any of it was built, one reviewer who had no part in the change worked failing cases
+through it on copies of the cells (schematic, hand ngspice runs at tt, ss_cold, ff_cold and ss_hot,
+64 fixed-seed mismatch samples at tt). The change was built with every fix below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 28 29
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - P-1
+     - On lines of its own, the comparator's replica no longer tracked the anode under mismatch.
+       Over 64 samples, idle ``vout`` minus the low-range threshold node spread from 3.31 to
+       5.42 mV rms, and 12 samples instead of 7 had ``tpulse`` stuck.
+     - serious
+     - The replica's bias devices take the amplifier's lines (ports ``vbn_replica`` and
+       ``vbp_replica``), and the comparator's own lines feed only its stages. The same samples
+       then gave 3.69 mV rms and 7 stuck samples.
+     - own rows single_low_mismatch and single_low_hold_mismatch, function_mismatch
+   * - P-2
+     - A voltage injection alone at ``sense`` overstates the stretcher's phase margin by about
+       5 degrees, because ``hold`` is a high-impedance node. At ff_cold in the armed state it read
+       46.2 degrees against 40.6 degrees by double injection.
+     - serious
+     - The stretcher loop is taken by double injection at the ``hold`` and ``sense`` pair, and the
+       row takes the worse of the armed and tracking states.
+     - stability row stability_stretcher
+   * - P-3
+     - The join of ``vout`` and ``fb`` lies outside the drawn cell, so no bench sees its
+       resistance. A Metal2 jumper with two Via1 cuts at each end adds about 9 ohm, and the low
+       range had 4.5 ohm of margin at ss_hot.
+     - serious
+     - The two pins sit side by side in the layout, and the layout script calculates the join
+       with the wiring of each feedback path and counts it in the gain.
+     - zt_low and zt_high rows on the extracted amplifier
+   * - P-4
+     - Separate lines do not keep a range change out of ``vref``: the low-range compensation plate
+       was held at ``vref``. Going from the low to the high range at ss_hot moved ``vref`` by
+       2.70 mV, still 1.06 mV off 200 ns later.
+     - serious
+     - The plate is no longer held from ``vref``.
+     - range-change bench in both directions
+   * - P-5
+     - Each unbuffered local diode ran at a Vds of 0.83 V against 0.36 V in the master, so copies
+       in the blocks carried 5.6% (NMOS) and 1.8% (PMOS) less current.
+     - minor
+     - The local diodes are cascoded like the master input.
+     - power row, channel rows at every corner
+   * - P-6
+     - The new netlist failed Newton and gmin stepping at tt and fell back to the transient
+       operating point in 17 of 64 mismatch samples.
+     - minor
+     - Nodesets for the six local lines.
+     - operating points of every bench (starting state)
+
+The reviewer found no fault in the headroom of the new sources at ss_cold and ff_cold, the start-up
+of the new lines from a 1 us ramp, the amplifier's loop gain at the ``vout`` and ``fb`` pair (57.8
+to 62.9 degrees, at least 10.8 dB of gain margin at tt and ff_cold), and the move of ``vref`` after a
+timing pulse, which fell from about 2.6 mV to under 0.05 mV. Not checked in that review: extraction
+and substrate coupling, start-up at ss_hot, mismatch away from tt and the noise of the local lines.

@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-from . import rawfile, signals
+from . import blocks, events, rawfile, settling, signals, stability
 
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
             "p": 1e-12, "f": 1e-15}
@@ -60,6 +60,18 @@ def tia_ac(folder, parameters):
         emit(f"peak_{rangename}_db", signals.peaking_db(frequency, response, reference))
         if rangename == "high":
             emit("bw_high_mhz", signals.bandwidth(frequency, response, reference) / 1e6)
+
+
+# DRAWN AMPLIFIER ALONE
+def amplifier_ac(folder, parameters):
+    reference, = need(parameters, "fref")
+    for rangename in ("high", "low"):
+        plot = rawfile.single(os.path.join(folder, f"amplifier_ac_{rangename}.raw"))
+        frequency = np.real(plot["frequency"])
+        response = plot["v(vout)"]  # 1 A of AC current into the anode
+        emit(f"zt_{rangename}_ohm", signals.magnitude_at(frequency, response, reference))
+        emit(f"peak_{rangename}_db", signals.peaking_db(frequency, response, reference))
+        emit(f"bw_{rangename}_mhz", signals.bandwidth(frequency, response, reference) / 1e6)
 
 
 def spe_amplitude(folder, parameters, name):
@@ -193,7 +205,11 @@ def single_low(folder, parameters):
 
 
 BENCHES = {"tia_ac": tia_ac, "noise": noise, "jitter": jitter, "linearity": linearity,
-           "power": power, "channel": channel, "single_low": single_low}
+           "power": power, "channel": channel, "single_low": single_low, "amplifier_ac": amplifier_ac,
+           "startup": settling.startup, "range_change": settling.range_change,
+           "stability": stability.stability, "large_pulses": events.large_pulses,
+           "bias_kick": events.bias_kick, "hold_timing": events.hold_timing,
+           "bias_start": blocks.bias_start, "follower_dc": blocks.follower_dc}
 
 
 def main(arguments):

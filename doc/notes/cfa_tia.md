@@ -77,6 +77,74 @@ At tt the linearity row reads 2.21% (1.35% with the split mirrors alone) and noi
 
 The offsets over the 16 samples were -40.2 to +29.9 mV before and -9.4 to +8.0 mV after (op at tt, whole-channel decks, schematic). Changing the instance count reshuffles the seeded draws, so only the spread compares like with like. The shared `vcn` and `vcp` ports are no longer used inside the cell.
 
+## Layout
+
+The cell is drawn by `layout/cfa_tia.py` (`make layout`) from the kit's PCells and writes `build/gds/cfa_tia.gds` and `doc/plots/cfa_tia_layout.png`. Device sizes sit in one table at the top of the script, and the schematic must carry the same total w, l and ng.
+
+![cfa_tia layout](../plots/cfa_tia_layout.png)
+
+The transistors are placed in rows on the left, the rppd and cap_cmim of the mirrors, bias, compensation and range drivers in a column on the right, and a channel of vertical Metal3 trunks (one per net) runs between them. In a transistor row every strip takes a Via1 wherever a Metal2 track of its own net crosses it, and each gate strap drops to a Metal2 level below or above the row. The drivers' small devices and the rppd and cap heads rise instead to one level per net. NMOS rows carry a ptap strip above, and each PMOS well its own ntap strip. The script checks the finger count of every device against the table and that no two nets come closer than the metal spacing, and prints the wiring resistance of both feedback paths.
+
+- The mirror halves alternate instance by instance (xmt1/xmt3, xmt2/xmt4, xmb1/xmb3, xmb2/xmb4, 40 single fingers in each row). The NMOS diamond halves interleave as xmn2 2, xmn1 1, xmn2 4, and so on. xmp1 sits in its own well between two halves of xmp2, because the two PMOS wells are on different nets.
+- The rows that carry `hiz` (mirror outputs, output buffer, compensation switches) are stacked together with xcc level with them, and the `hiz` trunk sits between the `vss` and `vdd` trunks.
+- The feedback rppd sit side by side in a row between the NMOS and PMOS range gates. `fl`, `fb`, `fh` and `anode` are the trunks nearest the rows, 4 to 8 um wide.
+- The `vout` and `fb` pins are labelled side by side on their trunks at the height of the feedback row, so the level above joins them with a 5 um strap.
+- The long rppd of the range drivers (xrdl 387 um, xrgh 155 um, xrgl 232 um) are drawn as 9 or 5 equal segments in series, which LVS merges.
+
+The schematic keeps the split mirrors (20 instances of one finger each). The range gates, the compensation switches, the output devices and the output-stage bias devices have fewer and wider fingers (at most 15 um, so every active stays within 20 um of a tap). The input buffer and its bias devices keep their unit fingers, because the comparator's replica copies them finger for finger.
+
+| Device | ng before | ng drawn |
+|---|---|---|
+| xmt1 to xmt4, xmb1 to xmb4 (each instance) | 2 or 3 | 1 |
+| xsn1, xsp1 / xsn2, xsp2 | 12, 9 / 48, 36 | 4, 3 / 16, 12 |
+| xsn3, xsp3 | 12, 9 | 4, 3 |
+| xmn3, xmp3 / xmn4, xmp4 | 4, 4 / 16, 40 | 2, 2 / 8, 20 |
+| xmn3b, xmp3b | 15, 15 | 4, 10 |
+
+The extraction holds 380 MOS devices (one per finger), against about 700 for the cell as it stood, and 739 wiring capacitors. The channel bench at tt took 117 s on the extraction and 65 s on the schematic, run side by side (`signoff sim signoff/channel.toml channel --corner tt --samples 0`, with and without `--schematic`, on a copy of the committed project with this cell and `fb` joined to `vout`, one ngspice thread each, the machine shared with other runs). An earlier extraction run of the same bench took 101 s.
+
+### Wiring resistance
+
+The extraction carries no resistance, so the script sums the metal and cuts in series with each path from the kit's sheet and cut resistances: the strap of the level above, the `fb` trunk, the heads of the rppd, the levels and trunks to the gates and the gates' own strips. The rppd heads and the gate channels are in their models.
+
+| Path | Typical metal (ohm) | High-end metal (ohm) |
+|---|---|---|
+| low range (250 ohm) | 2.24 | 3.48 |
+| high range (2 kohm) | 8.93 | 14.76 |
+
+The low-range figure is well above the 0.25 ohm aimed at. Most of it sits in the Via1 and Via2 arrays at the 2 um rppd heads and in the strips of the gates (9 ohm per cut at typical). We count the typical value in the gain and shortened the rppd to centre the corners with it included (below).
+
+### Centring
+
+The figures below come from the extracted amplifier in the channel (`signoff sim signoff/channel.toml tia_ac --corner C --samples 0`, and `amplifier_ac` of `signoff/cfa_tia.toml` for ss_cold). The rppd are xrh1 and xrh2 at l = 7.25 um (was 7.325) and xrl1 and xrl2 at l = 3.365 um (was 3.455). The transimpedance with wiring adds the typical wiring resistance.
+
+| Figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| zt high, extracted (ohm) | 1974.7 | 2217.9 | 2172.7 | 1765.3 |
+| zt high with wiring (ohm) | 1983.6 | 2226.8 (+11.3%) | 2181.7 | 1774.2 (-11.3%) |
+| zt low, extracted (ohm) | 244.0 | 277.1 | 270.4 | 218.1 |
+| zt low with wiring (ohm) | 246.2 | 279.3 (+11.7%) | 272.6 | 220.4 (-11.8%) |
+| bw high (MHz) | 124.3 | 94.2 | 98.7 | 151.7 |
+| peaking high / low (dB) | 0.01 / 0.08 | 0.04 / 0 | 0 / 0 | 0.18 / 0.48 |
+
+With high-end metal at ss_hot the low range reads 280.6 ohm (+12.2%).
+
+With the bias lines split per block and the comparator and stretcher as they stand now (`signoff run signoff/cfa_tia.toml`, `amplifier_ac`, extracted), the high-range bandwidth reads 119.4, 89.8, 92.9 and 146.5 MHz at tt, ss_hot, ss_cold and ff_cold, the transimpedance stays within 1.1 ohm of the table and peaking stays under 0.4 dB.
+
+### Failures and fixes in the layout
+
+**Bandwidth of the first extraction.** The first drawn cell gave 88.8 MHz at tt and 68.6 MHz at ss_hot (`signoff run signoff/cfa_tia.toml`, `amplifier_ac`), against 117 MHz at tt for the same bench on the schematic. The extraction put 296 fF of wiring on `hiz`, 33 fF of it to `anode`, because the two mirrors sat at the bottom and the top of the row stack and the `hiz` and `anode` trunks ran side by side over the whole cell. We stacked the `hiz` rows together, moved the compensation switches next to the output buffer, put `hiz` between the supply trunks and gave it one track per mirror row. That left 166 fF on `hiz` and 9 fF to `anode`, and 112.8 / 85.1 MHz. xcc then went from 0.6 to 0.5 pF, which restores the schematic's 124 / 94 MHz and its peaking (0.48 dB at ff_cold, low range).
+
+**Wiring resistance.** The first estimate was 4.12 ohm in the low range and 12.0 ohm in the high range, mostly through 3 um trunks and 1.6 um levels. Trunks of 6 to 8 um, 3 um levels at the rppd heads and ten 1 um tracks across each range gate brought it to 2.24 and 8.93 ohm. Going below 0.25 ohm needs the gates and rppd joined in Metal1 without cuts, which this row scheme does not draw.
+
+**Port labels off their metal.** LVS first found `vbn` and `vbp` without their gates. Their trunks reached only one 0.29 um track, and the label sat 0.4 um below the top of that track, off the Metal3. Every port trunk now extends 1 um on either side of its label.
+
+**nBuLay between well taps.** DRC gave NBL.c (3.2 um of PWell between nBuLay of different nets), because the ntap1 PCell draws nBuLay and the taps of neighbouring wells were 2.9 um apart. Wells of different nets in one row are now 4 um apart.
+
+**Range driver replaced while drawing.** The make-before-break driver (16 small MOS, five long rppd and five cap_cmim, see the range-change notes) replaced xdn0 to xdp2 during this work, and LVS failed until it was drawn too. Its devices are now in the tables, its MOS in two rows whose strips rise to one level per net, and its rppd folded into segments.
+
+**A mismatched layout still simulates.** With the planted fault `signoff extract` reports the mismatch and writes no netlist, but a bench run extracts the patched layout anyway and reads zt_high = 1007 ohm at tt, so the fault is caught by the row and not by LVS.
+
 ## Open points
 
 - The idle offset between `hiz` and `vout` is a few mV at tt but about +57 mV at ss_hot and -39 mV at ff_cold, so the low-range plate held at `vref` moves some charge on a range change there.
@@ -86,5 +154,11 @@ The offsets over the 16 samples were -40.2 to +29.9 mV before and -9.4 to +8.0 m
 - The range-change glitch has not been rechecked at the other corners since the output buffer was resized.
 - Large pulses beyond 8 PE in the low range and beyond 2 PE in the high range have not been rerun since the linearity changes.
 - With a 200 uA standing input current (`vout` 0.4 V below idle) the high range keeps its gain (1965 ohm at tt, 2169 ohm at ss_cold), but its bandwidth drops to 45 MHz (tt) and 37 MHz (ss_cold), because the current sink of xmn3 leaves saturation.
-- The PMOS wells of xmp2, the range gates and xmp4 are tied to their sources. Their well capacitance to the substrate is not in the schematic and must come from extraction.
+- The PMOS wells of xmp2, the range gates and xmp4 are tied to their sources. Their well capacitance to the substrate is not in the schematic and comes only from the extraction.
 - Noise was checked against 4kTR for one rppd path and one gate. No per-device noise breakdown has been made yet.
+- The wiring resistance of the feedback paths (2.24 and 8.93 ohm at typical metal) is counted in the gain but not simulated, and it moves with the metal corner by about 1.2 ohm in the low range.
+- The mirror and diamond rows have no dummy devices at their ends yet.
+- The cell is 303 by 394 um, mostly cap_cmim and the folded driver rppd, and the passive column is taller than the transistor rows.
+- The extracted channel bench takes about twice the schematic's time. The 50 unit fingers of xmn1b and xmp1b could be widened if the comparator replica follows.
+- The low-range single photoelectron under mismatch (pending, design review S4) gives one pulse in 4 of 16 samples on the extraction and in 7 of 16 on the schematic (`signoff sim signoff/channel.toml single_low --corner tt --samples 16`, with and without `--schematic`, same seeds). The extraction has one instance per finger, so its draws are not those of the schematic. Its low-range pulse is also about 3% smaller (9.7 to 10.3 mV against 10.1 to 10.6 mV).
+- The `amplifier_ac` bench, like several channel benches, reaches its operating point only through the transient fallback, on the schematic as well as on the extraction (design review C6).

@@ -2,60 +2,53 @@
 
 ## Design
 
-The stretcher is a two-stage Miller OTA that drives a current-mode output into a 1 pF cap_cmim hold. Its input pair (200 uA, long devices for a wide linear range) takes `vin` through a 500 ohm, 1 pF low-pass of about 0.5 ns. The OTA output `gate` drives an NMOS sink on its own follower node `follow`, which always carries a standing current of 100 uA, so the sink stays at full gm in every state. An NMOS cascode, biased from a replica at 0.45 V, is the rectifier between `hold` and `follow`. It passes current out of `hold` only, so `hold` can only be pulled down through it.
+The stretcher is a two-stage Miller OTA that drives a current-mode output into a 1 pF cap_cmim hold. Its input pair (200 uA, long devices for a wide linear range) takes `vin` through a 500 ohm, 1 pF low-pass of about 0.5 ns. The OTA output `gate` drives an NMOS sink on its own follower node `follow`, which always carries a standing current of 100 uA (80 uA and, outside reset, the 20 uA reset current), so the sink stays at full gm in every state. An NMOS cascode, biased from a replica at 0.45 V, is the rectifier between `hold` and `follow`. It passes current out of `hold` only, so `hold` can only be pulled down through it. The OTA's inverting input is the port `sense`, which `sipm_channel` joins to `hold`, so that a stability bench can break the loop there.
 
-While armed, only about 0.5 uA flows into `hold`. Hold therefore falls with `vin` through the rectifier and rises at no more than 0.5 mV/ns, so it is a peak detector before the arm latch sets, and the comparator delay no longer costs peak. The latch only cuts that small current through a 1 um switch. From then on, only leakage moves `hold`. Two diodes clamp `follow` well below vdd while the sink is off, so the standing sources never enter triode.
+While armed, only about 0.5 uA flows into `hold`. Hold therefore falls with `vin` through the rectifier and rises at no more than 0.5 mV/ns, so it is a peak detector before the arm latch sets, and the comparator delay costs little peak. The latch only cuts that small current through a 1 um switch. From then on, only leakage moves `hold`.
 
-Reset clears the latch and steers two units (20 uA) of the standing current from `follow` into `hold`. It also shorts the Miller capacitor, which leaves a proportional OTA with a gain of about gm1 x 1.9 kohm and no integrator to wind up. The second-stage load carries the same 200 uA as the input stage, so the first stage cannot pull `gate` down through the nulling resistor while Cc is shorted. The loop then stops `hold` at `vin` through the sink and the rectifier. The sink carries the same current in reset and while armed, so at the release the rectifier current simply drops back to the armed current.
+Reset clears the latch and steers two units (20 uA) of standing current into `hold`. It also shorts the Miller capacitor, which leaves a proportional OTA with a gain of about gm1 x 1.9 kohm and no integrator to wind up. The second-stage load carries the same 200 uA as the input stage, so the first stage cannot pull `gate` down through the nulling resistor while Cc is shorted. The loop then stops `hold` at `vin` through the sink and the rectifier. The sink carries the same current in reset and while armed, so at the release the rectifier current simply drops back to the armed current.
 
-The ADC follower is a PMOS source follower in its own n-well with its bulk at vhold. Its 250 uA source takes its gate from its own 30 uA leg on `vbn`.
+Every node that swings by a volt is kept off the bias line. The standing source, the second-stage load and the reset source each feed their node through a PMOS cascode whose gate is the local 0.45 V replica node `repl`, so `follow`, `gate` and the steering node move their sources by about 0.14 V at most. The input-pair cascodes sit in wells of their own, so the pair keeps its drain voltage at 3.63 V. After the latch a diode from `first` to `gate` stops the integrator's wind-up near 1 V, which keeps xinn in saturation and its gate charge constant, so `hold` stays flat.
+
+The stretcher and the ADC follower take their bias from their own lines `vbn_str` and `vbp_str`, which `bias_mirror` makes for them alone (see the comparator notes for the lines). The ADC follower is a PMOS source follower in its own n-well with its bulk at vhold. Its 250 uA source takes its gate from its own 30 uA leg on `vbn_str`.
 
 | Cell | Ports |
 |---|---|
-| peak_stretcher | vdd vss vin trigger reset hold vbn vbp (vbn unused) |
+| peak_stretcher | vdd vss vin trigger reset hold sense vbn vbp (vbn unused) |
 | adc_follower | vdd vss hold vhold vbn vbp (vbp unused) |
 
 ## Results
 
-All figures are from the schematic. The channel rows come from the whole channel (hand ngspice runs of the flattened signoff decks, bench SiPM at the input, comparator `tpulse` as the trigger), evaluated by `measure.post`. The decks were scratch copies of the flattened signoff decks and are not kept. They carried the amplifier before its mirrors were degenerated. The signed-off figures with the present amplifier are in the README (`signoff run signoff/channel.toml`, schematic): hold ratios 0.86 to 0.96, reset_pct 0.3 to 1.2% and linearity 2.21%.
+All figures are from the schematic. The channel figures come from `signoff sim signoff/channel.toml channel --corner CORNER --samples 0`, the crossings from hand ngspice runs of the same deck with the kit's corner libraries, all evaluated by `measure.post`.
 
-| Figure | tt | ss_hot | ss_cold | ff_cold | Target |
-|---|---|---|---|---|---|
-| pulses | 2 | 2 | 2 | 2 | 2 |
-| hold_high | 0.864 | 0.814 | 0.919 | 0.882 | 0.7 to 1.1 |
-| hold_low | 0.854 | 0.792 | 0.917 | 0.878 | 0.7 to 1.1 |
-| reset_pct | 1.04% | 0.43% | 0.95% | 1.15% | 3% |
-| linearity, 1 to 8 PE low range | 1.32% | not run | not run | not run | 3% |
+| Figure | tt | ss_hot | ss_cold | ff_cold | ff, 3.63 V, 85 C, bcs | ff, 2.97 V, 85 C, bcs | Limit |
+|---|---|---|---|---|---|---|---|
+| hold_high | 0.839 | 0.800 | 0.891 | 0.885 | FFHH_HIGH | FFHL_HIGH | 0.7 to 1.1 |
+| hold_low | 0.835 | 0.783 | 0.889 | 0.886 | FFHH_LOW | FFHL_LOW | 0.7 to 1.1 |
+| reset_pct | 0.078% | 0.092% | 0.006% | 0.061% | FFHH_RESET | FFHL_RESET | 3% |
+| linearity, 1 to 8 PE low range | 1.43% | not run | not run | not run | not run | not run | 3% |
 
-The held/vout ratio is the held amplitude at `vhold` (5 ns before minus 300 ns after the photon) over the `vout` depth below its mean over the 20 ns before the photon (whole channel linearity run at tt, schematic).
+The previous cell gave hold_high 0.882 to 0.956 and hold_low 0.859 to 0.955 over the four corners, reset_pct up to 1.23% and linearity 2.21% (README figures), and 0.659 and 0.647 at ff, 3.63 V, 85 C. The ratio fell by about 0.07 at the corners, mostly from the 16 pF Miller capacitor, which slows the loop between its zero and the crossover. The reset residue fell by more than ten times, because reset no longer moves `vbp` and with it `vref` and `vout`. The corner runs at tt, ss_hot, ss_cold and ff_cold were made before the comparator's replica loads were degenerated, which moves only its threshold.
 
-| N | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
-|---|---|---|---|---|---|---|---|---|
-| vout depth, mV | 12.52 | 25.05 | 37.17 | 49.19 | 61.18 | 73.14 | 85.01 | 97.04 |
-| held, mV | 10.80 | 21.40 | 31.35 | 41.47 | 51.76 | 62.05 | 72.34 | 82.80 |
-| held/vout | 0.863 | 0.854 | 0.843 | 0.843 | 0.846 | 0.848 | 0.851 | 0.853 |
+The held value is flat early. `bench/hold_timing.sp` gives the earliest time after the photon from which `vhold` stays within 1% of the held amplitude until 1 us, and the drift of `vhold` from that time to 1 us (negative when the held amplitude grows).
 
-The ratio is not flat. It spreads by 2.4% over N = 1 to 8, with its lowest point at N = 3 and 4. The `vout` depths alone give 2.94% by the same fit, and the ratio's rise above N = 4 happens to offset part of that. With a perfectly linear `vout` the same ratios would give about 2.5%.
+HOLD_TIMING_TABLE
 
-| Stretcher loop, loop broken at the OTA hold input | Crossover | Phase margin | Gain margin |
-|---|---|---|---|
-| tt, tracking, 50 uA through the rectifier | 136 MHz | 51 deg | 10.5 dB |
-| tt, armed idle, 0.5 uA through the rectifier | 46 MHz | 42 deg | 15 dB |
-| ss_hot, tracking | 101 MHz | 55 deg | 12.3 dB |
-| ss_cold, tracking | 167 MHz | 49 deg | 9.3 dB |
-| ss_cold, armed idle | 58 MHz | 44 deg | 14 dB |
-| ff_cold, tracking | 174 MHz | 45.5 deg | 9.0 dB |
+With the previous cell, `hold` rose by 1.66 mV (one photoelectron) and 15 mV (eight) between 15 and 300 ns after the photon at tt, and with the wind-up clamp it moves by under 0.1 mV at eight (schematic, hand runs of a short deck with one and eight photoelectrons in the high range).
 
-The loop runs were scratch decks and are not kept. The loop is broken with 1 kH to the output and 1 F to the injection, and the tracking case pushes 50 uA into `hold`, which the rectifier takes as it would on a 50 mV/ns edge. At ss_hot and ff_cold the armed idle operating point settles with `follow` at its clamp and `hold` well below `vin`, so no idle margin was found there. The previous cell does the same at ff_cold. The stretcher draws 0.52 mA at tt (same runs, including the 10 uA vbp diode of the bench).
+The loop gain was taken by double injection at the `hold`/`sense` pair (a series voltage and a current into `hold`, T = (Tv Ti - 1)/(Tv + Ti + 2)), in hand AC runs of the stretcher with `bias_mirror`, the ADC follower and 2 pF, `vin` driven from `vref` through 10 ohm. Armed is the idle state with the latch clear (0.5 uA through the rectifier), tracking pushes 50 uA into `hold`, which the rectifier takes as on a 50 mV/ns edge, and reset is the state with reset asserted. The previous cell is given for comparison.
 
-The transient runs are noiseless. In the armed state, `hold` follows negative noise excursions at once but rises at only about 0.5 mV/ns, so it sits near the lowest excursion of the last noise-over-slew window. With 0.78 mV rms at `vout` in the high range that window is about 1.6 ns, roughly the correlation time of 120 MHz noise, so we expect `hold` to idle about 0.5 to 1 rms (0.4 to 0.8 mV) below the noiseless level, and less in the low range. The pedestal read before the photon carries the same offset, so it mostly adds a little spread to the held value rather than a gain error.
+| Phase margin in degrees (gain margin in dB) | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| armed | 60.0 (17.1) | 61.7 (18.9) | 59.8 (15.9) | 57.6 (15.8) |
+| tracking | 58.4 (12.2) | 62.5 (14.3) | 56.1 (11.2) | 54.2 (11.2) |
+| reset | 61.2 (13.8) | 64.7 (15.4) | 59.5 (12.3) | 57.5 (12.2) |
+| armed, previous cell | 43.7 (15.8) | 45.4 (17.6) | 45.8 (14.5) | 41.4 (14.1) |
+| tracking, previous cell | 53.4 (11.1) | 57.3 (13.1) | 52.0 (10.0) | 49.5 (9.9) |
 
-The follower gain rows below are from the first cut's scratch benches (vin an ideal source through 30 ohm, vhold loaded by 2 pF), with the 300 uA source. The source is now 250 uA, and the current row is from an operating point at tt. The gain was not rerun.
+The crossover is 33 to 56 MHz armed and 94 to 156 MHz tracking.
 
-| Follower figure | tt | ss_hot | ss_cold | ff_cold | Target |
-|---|---|---|---|---|---|
-| follower current | 0.31 mA | | | | 0.3 mA |
-| follower gain, hold 0.95 to 1.6 V | 0.990 | 0.982 to 0.990 | 0.981 to 0.991 | 0.991 | near 1 |
+BIAS_TABLE
 
 ## Failures and fixes
 
@@ -161,16 +154,35 @@ We iterated on a stretcher bench driven by the recorded `vout` and `tpulse` of t
 - Doubling the second-stage load fixes the reset. The 2 kohm filter resistor costs about 6 deg of phase, because the tail pulls `vinf` along through the input device. A 500 ohm, 1 pF filter does the same filtering with less of that. The doubled gm1 still put the crossover at 200 MHz with 38 deg, so the nulling resistor had to come down. With 2.0 kohm the tracking margin was 49 deg at tt but 43.5 deg at ff_cold, and linearity was 1.27%. With 1.9 kohm (this cell) it is 45.5 deg at ff_cold and 1.32%.
 - The lower proportional gain brings back the dead zone's expansion. The ratio now rises with N above N = 4 instead of falling. So the channel figure passes, but the ratio is no flatter than before.
 
+### Kicks on the shared bias line
+
+After one photoelectron `vref` and the anode moved -2.3 mV at 50 ns and +2.7 mV at 200 ns, and stayed 0.37 mV off for as long as the latch was set. The comparator was not the path: with its input held off and the latch set by a pulse source the moves were the same (schematic, hand runs at tt). When the latch set, `follow` rose by 1.26 V, and the gate-drain capacitance of the 80 um standing source moved the shared `vbp` by 1.6 mV. `vbp` then set the reference leg's current and the amplifier's input-buffer bias. Reset did the same through the second-stage load, whose drain `gate` jumps by 0.7 V. Cascodes on the standing source, the second-stage load and the reset source, with their gates on `repl`, took the largest move of `vref` from 20 ns after one photoelectron from 2.7 mV to 0.28 mV with the shared line still in place, but eight photoelectrons still moved it by 2.3 mV (schematic, hand runs of `bench/bias_kick.sp` at tt). The block lines of `bias_mirror` now keep what is left inside the stretcher, and the moves are 0.02 mV and 0.14 mV (same bench, final cells).
+
+### Held ratio lost at fast and hot corners
+
+At ff, 3.63 V, 85 C with bcs passives the held ratio was 0.659 (high range) and 0.647 (low range), and at 2.97 V 0.803 and 0.782 (schematic, hand runs of the channel deck). During the capture `gate` rose by only 30 mV for 65 mV of input, because the first stage delivered 24 uA. The input-pair cascodes had their wells on vdd. At 3.63 V their body effect held `fcas` at 1.84 V against a tail at 2.08 V, so xinn ran at 0.24 V across and lost most of its gain, while at 2.97 V it had 0.36 V. With the cascodes in their own wells, xinn keeps about 0.7 V, and the ratio at ff, 3.63 V, 85 C rose to 0.739 and 0.726 (CROSSING_NOTE).
+
+### Hold creeping after the latch
+
+Between 15 and 300 ns after the photon `hold` rose by 1.66 mV at one photoelectron and 15 mV at eight (schematic, hand runs at tt). Once `vin` returned above `hold`, the integrator drove `gate` to vss and `first` up to the two-diode clamp near 1.8 V. `fcas` followed `first`, xinn went into triode, and the change of its gate charge moved `hold`, at the pace of the wind-up. Wider clamp diodes (first near 1.6 V) halved it. A diode from `first` to `gate` stops `first` near 1 V, xinn stays in saturation, and `hold` now moves by under 0.1 mV at eight photoelectrons.
+
+### Armed loop margin
+
+The armed loop had 41.4 deg at ff_cold (double injection), against 49.5 deg tracking. In the armed state the rectifier carries 0.5 uA, so the pole of `follow` sits near the crossover, and the OTA's Rc-Cc zero at 10 MHz gives too little phase there. A lower nulling resistor lowered the crossover but lost phase (39.2 deg), and 1 or 2 uA of armed current gained only 1 deg. A 16 pF Miller capacitor moves the zero to 5 MHz without changing the gain at the crossover, and smaller cascode and clamp devices on `follow` lower its capacitance. Together they give at least 54.2 deg in every state at the four corners.
+
+### Miller capacitor against held ratio
+
+With 16 pF and the wells still on vdd the held ratio fell to 0.826 at tt and 0.588 at ff, 3.63 V, 85 C (schematic, hand runs). 12 pF gave 0.757 at the crossing but only 53.1 deg tracking at ff_cold, and a 1.78 kohm nulling resistor 55.7 deg but 0.694 at the crossing. We kept 16 pF and 1.9 kohm, which leave 54.2 deg and 0.726.
+
+### Sign of the current injection
+
+The first double-injection runs read Ti with the wrong sign and gave 57.9 deg for the previous cell armed at ff_cold, where the correct sum gives 41.4 deg. Ti is the current from the driving side into the node over the current into the loaded side. Both break points (at `sense` and at the sink gate) now give the same margins, as they must with double injection.
+
 ## Open points
 
-- The held/vout ratio still spreads by 2.4% over N = 1 to 8 at tt. The channel linearity of 1.32% rests partly on the ratio's rise above N = 4 offsetting the curvature of `vout`, so it will move when the amplifier changes. With a linear `vout` this cell would give about 2.5%.
-- The flattest ratio came with the higher proportional gain (200 uA pair and 2.7 kohm, residual 0.49%), which had only 40 deg of tracking margin. A second zero or a faster second stage that recovers that margin is the next candidate. A steered standing current through the rectifier is the other, if its latch pedestal can be made independent of the count.
-- The held ratio spreads from 0.79 (ss_hot, hold_low) to 0.92 (ss_cold) across corners.
-- The armed idle phase margin is 42 deg at tt and 44 deg at ss_cold, and the idle operating point was not found at ss_hot or ff_cold.
-- Linearity was not run at ss_hot, ss_cold or ff_cold, and no mismatch run was done.
-- The input filter loads `vout` with 500 ohm at high frequency. The `vout` depth at eight photoelectrons fell from 99.1 to 97.0 mV in the linearity run.
-- The 8 pF Miller capacitor is 73 by 73 um, and the filter adds a 1 pF cap_cmim.
-- The stretcher draws 0.52 mA, up from 0.31 mA.
-- The follower takes 0.31 mA against the 0.3 mA budget, and its gain was not rerun with the 250 uA source.
-- The noise pedestal above is an estimate. It needs a transient with seeded noise at `vout`.
-- The rectifier leaks upward while `follow` sits at its clamp and `hold` is low, and this was not checked at 85 C.
+- The tracking margin at ff_cold is 54.2 deg against the 55 deg aim. The first-stage cascode node and the mirror pole cost about 19 deg at 150 MHz. A cascode bias near 1 V instead of `repl` would raise the cascode's gm and that pole.
+- The held ratio at ff, 3.63 V, 85 C is 0.726 in the low range, close to the 0.7 limit. It still follows the OTA's proportional gain over temperature.
+- The held/vout ratio spread over the photoelectron count and the linearity figure were not studied again beyond the linearity bench at tt.
+- The noise pedestal of the armed peak detector is an estimate. It needs a transient with seeded noise at `vout`.
+- The rectifier conducts backwards while `follow` sits at its clamp and `hold` is deep, which was not checked at 85 C. The drift figures above include it.
+- The 16 pF Miller capacitor is 103 by 103 um.
