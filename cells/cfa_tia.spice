@@ -203,15 +203,15 @@ xqbb vcnl vcnl rbb vss sg13_hv_nmos w=1.8u l=2u ng=1            ; Vgs sets the x
 xsbb vcnl vbp vdd vdd sg13_hv_pmos w=20u l=1u ng=2              ; 2 bias units
 
 * COMPENSATION
-* In the high range the free plate of xccl is held at vref, which is also the
-* DC level of hiz (the two diamonds skew in opposite directions), so a range
-* change moves almost no charge.
+* In the high range the free plate of xccl is held at vout, where hiz idles, so
+* a range change moves little charge. Holding it at vref put that charge into the
+* reference filter, and vref then took some 200 ns to settle.
 xcc hiz vss cap_cmim w=18.25u l=18.25u                          ; 0.5 pF, the drawn hiz adds about 0.14 pF
 xccl cfree vss cap_cmim w=51.6u l=51.6u                         ; 4.0 pF added in the low range
 xsn3 hiz low_on cfree vss sg13_hv_nmos w=60u l=0.45u ng=4           ; 37 ohm, zero above 1 GHz
 xsp3 hiz low_off cfree cfree sg13_hv_pmos w=45u l=0.4u ng=3          ; equal charge with xsn3
-xsn4 vref low_off cfree vss sg13_hv_nmos w=2u l=0.45u ng=1           ; hold switch, small charge into vref
-xsp4 vref low_on cfree cfree sg13_hv_pmos w=1.5u l=0.4u ng=1
+xsn4 vout low_off cfree vss sg13_hv_nmos w=2u l=0.45u ng=1           ; hold switch, small charge
+xsp4 vout low_on cfree cfree sg13_hv_pmos w=1.5u l=0.4u ng=1
 
 * OUTPUT BUFFER
 xmn3 vdd hiz on vss sg13_hv_nmos w=24u l=0.5u ng=2              ; 140 uA, Vgs matches xmp4

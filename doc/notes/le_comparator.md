@@ -28,9 +28,27 @@ All figures come from the schematic. The idle levels were taken from hand ngspic
 
 Before the replica's loads got their degeneration, the replica sat +1.34, +5.24, +3.96 and +0.58 mV from the anode at the same corners (same runs with the previous loads). The amplifier's mirror degeneration raised its output pair drains by 0.14 V and 0.09 V, and the replica's did not follow.
 
-LARGE_PULSES_TABLE
+`bench/large_pulses.sp` fires one SiPM branch per event: 1, 3, 8, 10, 20 and 30 photoelectrons in the high range at 23.5 uA, 3, 8 and 30 at 10 uA, and 1, 3, 8, 20, 40 and 60 in the low range at 3 uA, with reset between events. It counts the `tpulse` edges from each photon to 540 ns after it (`signoff sim signoff/channel.toml large_pulses --corner CORNER --samples 0`, schematic).
 
-BIAS_KICK_TABLE
+| Pulses per event | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| high range, 1 to 30 PE, 23.5 and 10 uA | 1 each | 1 each | 1 each | 1 each |
+| low range, 3 to 60 PE, 3 uA | 1 each | 1 each | 1 each | 1 each |
+| low range, 1 PE, 3 uA | 1 | 0 | 1 | 1 |
+| previous cell, most per event | 2 (8, 10 PE high; 3 PE at 10 uA) | 1 | 1 | 2 (60 PE low, at reset) |
+
+At ss_hot one low-range photoelectron peaks at 8.5 mV against a threshold 7.0 mV deep, and `decide` reaches only 1.45 V, under the first inverter's trip. The previous cell fired there because its replica sat 5.2 mV above the anode. Moving the trip down fires it but leaves `tpulse` stuck high at ff_cold, where `decide` idles at 1.52 V. The start-up and range-change benches, which also use one low-range photoelectron at 3 uA, were not run at ss_hot with this cell and are likely to miss it for the same reason. A pulse lasts about 37 ns for one photoelectron at tt.
+
+`bench/bias_kick.sp` reads the largest move of `vref` from 20 ns to 1.5 us after one and eight high-range photoelectrons, and after a change to the low range, and the area of `vout` below idle over 2 us after one photoelectron over the SiPM charge times the transimpedance (same command, schematic).
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| `vref` move after 1 PE (mV) | 0.018 | 0.030 | 0.016 |
+| `vref` move after 8 PE (mV) | 0.14 | 0.23 | 0.11 |
+| `vref` move after a range change (mV) | 2.57 | 0.83 | 5.31 |
+| SPE charge read from `vout` (%) | 99.8 | 99.8 | 99.8 |
+
+The previous cell moved `vref` by 2.7 mV after one photoelectron at tt. Within the first 20 ns `vref` dips by 0.31 mV (1 PE) and 2.2 mV (8 PE) at tt, which is the amplifier's input buffer coupling the anode swing into its own `vref` gates. The range-change move comes from the low-range compensation plate that `cfa_tia` holds from `vref`.
 
 Jitter sigma at a half-photoelectron threshold (.noise estimate over slope) is 16.8 ps at tt and 23.5 ps at ss_hot, against 17.9 and 25.1 ps before (hand runs of a copy of `bench/jitter.sp` whose balance comparator and bias take the new ports). The time from the photon to the `tpulse` edge at one photoelectron is 2.4 ns (high range) and 2.5 ns (low range) at tt, the same as with the inverter pair to within 0.1 ns (hand runs of `bench/large_pulses.sp`). The delay, depth and current figures below are from the previous cell with the inverter pair and the shared bias lines, and were not rerun.
 

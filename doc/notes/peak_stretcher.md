@@ -23,16 +23,21 @@ All figures are from the schematic. The channel figures come from `signoff sim s
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | ff, 3.63 V, 85 C, bcs | ff, 2.97 V, 85 C, bcs | Limit |
 |---|---|---|---|---|---|---|---|
-| hold_high | 0.839 | 0.800 | 0.891 | 0.885 | FFHH_HIGH | FFHL_HIGH | 0.7 to 1.1 |
-| hold_low | 0.835 | 0.783 | 0.889 | 0.886 | FFHH_LOW | FFHL_LOW | 0.7 to 1.1 |
-| reset_pct | 0.078% | 0.092% | 0.006% | 0.061% | FFHH_RESET | FFHL_RESET | 3% |
+| hold_high | 0.839 | 0.800 | 0.891 | 0.885 | 0.739 | 0.743 | 0.7 to 1.1 |
+| hold_low | 0.835 | 0.783 | 0.889 | 0.886 | 0.726 | 0.727 | 0.7 to 1.1 |
+| reset_pct | 0.078% | 0.092% | 0.006% | 0.061% | 0.082% | 0.082% | 3% |
 | linearity, 1 to 8 PE low range | 1.43% | not run | not run | not run | not run | not run | 3% |
 
 The previous cell gave hold_high 0.882 to 0.956 and hold_low 0.859 to 0.955 over the four corners, reset_pct up to 1.23% and linearity 2.21% (README figures), and 0.659 and 0.647 at ff, 3.63 V, 85 C. The ratio fell by about 0.07 at the corners, mostly from the 16 pF Miller capacitor, which slows the loop between its zero and the crossover. The reset residue fell by more than ten times, because reset no longer moves `vbp` and with it `vref` and `vout`. The corner runs at tt, ss_hot, ss_cold and ff_cold were made before the comparator's replica loads were degenerated, which moves only its threshold.
 
 The held value is flat early. `bench/hold_timing.sp` gives the earliest time after the photon from which `vhold` stays within 1% of the held amplitude until 1 us, and the drift of `vhold` from that time to 1 us (negative when the held amplitude grows).
 
-HOLD_TIMING_TABLE
+| Figure (`signoff sim ... hold_timing`, schematic) | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| earliest sample, 1 PE high range (ns) | 11.1 | 33.7 | 10.3 |
+| earliest sample, 8 PE high range (ns) | 12.7 | 13.5 | 11.7 |
+| drift after it, 1 PE (mV/us) | -0.69 | +0.60 | -0.79 |
+| drift after it, 8 PE (mV/us) | -4.99 | -4.60 | -5.00 |
 
 With the previous cell, `hold` rose by 1.66 mV (one photoelectron) and 15 mV (eight) between 15 and 300 ns after the photon at tt, and with the wind-up clamp it moves by under 0.1 mV at eight (schematic, hand runs of a short deck with one and eight photoelectrons in the high range).
 
@@ -48,7 +53,7 @@ The loop gain was taken by double injection at the `hold`/`sense` pair (a series
 
 The crossover is 33 to 56 MHz armed and 94 to 156 MHz tracking.
 
-BIAS_TABLE
+The stretcher no longer reaches `vref` through the bias lines (see the comparator notes for `bench/bias_kick.sp`). Power at tt is 17.44 mW (high range) and 17.46 mW (low range) with the block lines (`power` bench), against 17.15 mW before.
 
 ## Failures and fixes
 
@@ -160,7 +165,7 @@ After one photoelectron `vref` and the anode moved -2.3 mV at 50 ns and +2.7 mV 
 
 ### Held ratio lost at fast and hot corners
 
-At ff, 3.63 V, 85 C with bcs passives the held ratio was 0.659 (high range) and 0.647 (low range), and at 2.97 V 0.803 and 0.782 (schematic, hand runs of the channel deck). During the capture `gate` rose by only 30 mV for 65 mV of input, because the first stage delivered 24 uA. The input-pair cascodes had their wells on vdd. At 3.63 V their body effect held `fcas` at 1.84 V against a tail at 2.08 V, so xinn ran at 0.24 V across and lost most of its gain, while at 2.97 V it had 0.36 V. With the cascodes in their own wells, xinn keeps about 0.7 V, and the ratio at ff, 3.63 V, 85 C rose to 0.739 and 0.726 (CROSSING_NOTE).
+At ff, 3.63 V, 85 C with bcs passives the held ratio was 0.659 (high range) and 0.647 (low range), and at 2.97 V 0.803 and 0.782 (schematic, hand runs of the channel deck). During the capture `gate` rose by only 30 mV for 65 mV of input, because the first stage delivered 24 uA. The input-pair cascodes had their wells on vdd. At 3.63 V their body effect held `fcas` at 1.84 V against a tail at 2.08 V, so xinn ran at 0.24 V across and lost most of its gain, while at 2.97 V it had 0.36 V. With the cascodes in their own wells, xinn keeps about 0.7 V, and the ratio at ff, 3.63 V, 85 C rose to 0.739 and 0.726 and at 2.97 V 0.743 and 0.727 (hand runs of the channel deck with the final cells).
 
 ### Hold creeping after the latch
 
