@@ -21,10 +21,10 @@ setup: $(VENV)/done
 	@command -v signoff >/dev/null || { echo "signoff is not installed; the channel is judged only by it"; exit 1; }
 
 # CHANNEL AT TYPICAL
-channel: setup
+channel: setup layout
 	signoff sim signoff/channel.toml channel --corner tt --samples 0
 
-bench: setup
+bench: setup layout
 	signoff sim signoff/channel.toml $(BENCH) --corner $(CORNER)
 
 # LAYOUT
@@ -50,7 +50,7 @@ pending:
 	@cat signoff/pending
 
 # DATASHEET PLOTS
-plots: setup
+plots: setup layout
 	# A missed row does not stop the plots; a run that wrote no raw file does, in measure.plots.
 	-for bench in tia_ac channel linearity; do signoff sim signoff/channel.toml $$bench --corner tt; done
 	python3 -m measure.plots

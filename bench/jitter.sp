@@ -15,11 +15,11 @@ Iac 0 anode dc 0 ac 1
 * PREAMP AT BALANCE
 * A second comparator with its own bias, whose input the control section
 * sets to its own threshold level before the noise run.
-xbias vdd 0 ibias_balance vbn vbp vcn vcp vref vref_thr bias_mirror
+xbias vdd 0 ibias_balance vref vref_thr vbn_tia vbp_tia vbn vbp vbn_str vbp_str bias_mirror
 xpins_balance ibias_balance threshold_balance bias_pins ithreshold={ithreshold}
 Vbalance balance 0 dc 1.35 ac 1
 Rbalance balance vin_balance 30
-xbalance vdd 0 vin_balance vref_thr threshold_balance tpulse_balance vbn vbp le_comparator
+xbalance vdd 0 vin_balance vref_thr threshold_balance tpulse_balance vbn vbp vbn_tia vbp_tia le_comparator
 Cbalance tpulse_balance 0 60f
 .nodeset v(tpulse_balance)=0
 

@@ -218,7 +218,8 @@ through it on copies of the cells (schematic, hand ngspice runs at tt, ss_cold, 
        was held at ``vref``. Going from the low to the high range at ss_hot moved ``vref`` by
        2.70 mV, still 1.06 mV off 200 ns later.
      - serious
-     - The plate is no longer held from ``vref``.
+     - The plate is held at ``vout``, where ``hiz`` idles, through the same hold switches. A range
+       change now moves ``vref`` by 0.21 to 0.31 mV over the corners.
      - range-change bench in both directions
    * - P-5
      - Each unbuffered local diode ran at a Vds of 0.83 V against 0.36 V in the master, so copies
@@ -238,3 +239,128 @@ of the new lines from a 1 us ramp, the amplifier's loop gain at the ``vout`` and
 to 62.9 degrees, at least 10.8 dB of gain margin at tt and ff_cold), and the move of ``vref`` after a
 timing pulse, which fell from about 2.6 mV to under 0.05 mV. Not checked in that review: extraction
 and substrate coupling, start-up at ss_hot, mismatch away from tt and the noise of the local lines.
+
+Review of the first landing
+---------------------------
+
+The landed channel was run by simulation at tt and ss_hot first and at the other corners where it
+mattered (schematic). The small-signal design held. Eight faults were found, each worked as a
+failing case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 28 29
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - C1
+     - After a timing pulse ``vref`` and the anode swung about -2 mV and +2.5 mV over 200 ns, and
+       a range change moved ``vref`` about 3 mV for 0.3 to 0.8 us.
+     - serious
+     - The path was the stretcher, not the comparator: when the latch set, ``follow`` rose 1.26 V
+       and the standing source's gate-drain capacitance kicked the shared ``vbp``. Cascodes on
+       the swinging sources of the stretcher, bias lines of its own for every block (see the port
+       review), and the low-range compensation plate held at ``vout`` instead of ``vref``.
+     - own rows kick_after_pulse, kick_after_range and spe_charge (bench ``bias_kick``)
+   * - C2
+     - At 8 and 10 photoelectrons in the high range, ``vout`` swings back above the threshold about
+       10 ns after the photon and the comparator fires twice.
+     - serious
+     - The swing is the amplifier's impulse response after a clipped peak. A hold-off timer (rppd
+       and cap_cmim, no bias line) keeps ``tpulse`` high until 30 ns after the comparator last
+       released.
+     - own rows large_high_fewest, large_high_most, large_low_fewest and large_low_most (bench
+       ``large_pulses``, 1 to 30 PE high range, 1 to 60 PE low range)
+   * - C3
+     - A range change fired ``tpulse`` in both directions: -111 mV at ``vout`` going to the high
+       range at tt, while neither range gate conducted.
+     - serious
+     - Make-before-break range drivers with 30 to 50 ns ramps on every gate line (notes on the
+       range change). At tt on the extracted amplifier the glitch is +17.7 mV going low and
+       -3.2 mV going high, with no edge. User rule: keep reset asserted across a range change and
+       for 0.5 us after it.
+     - own rows range_to_low_pulses, range_to_low_hold, range_to_high_pulses and
+       range_to_high_hold (bench ``range_change``, glitch edges printed)
+   * - C4
+     - At ff, 3.63 V, 85 C with bcs passives the held ratio was 0.68 (high) and 0.67 (low).
+     - serious
+     - The input-pair cascodes had their wells on vdd, and their body effect left xinn 0.24 V
+       across at 3.63 V. The cascodes now sit in wells of their own: 0.739 and 0.726 there.
+     - crossings record (``doc/crossings.md``), notes of the stretcher
+   * - C5
+     - The held value rose about 1.4 mV (1 PE) and 13 mV (8 PE) between 50 and 300 ns.
+     - minor
+     - The integrator wound up once ``vin`` returned, and xinn's gate charge moved ``hold``. A diode
+       from ``first`` to ``gate`` stops the wind-up.
+     - bench ``hold_timing`` (earliest sample time and drift, printed)
+   * - C6
+     - Some benches reached their operating point only through the transient fallback, with the
+       arm latch set.
+     - serious
+     - Every deck drives reset and the range pin through the operating point, and
+       bench/nodeset.spice sets the bistable parts and every bias line.
+     - signoff notes of every run
+   * - C7
+     - The low range read +13.2% at ss_hot and -10.7% at ff_cold.
+     - serious
+     - Both feedback paths shortened so that the extremes sit about equally far from the limits
+       with the calculated wiring added (+11.7% and -11.8% low, +11.3% and -11.3% high).
+     - zt rows on the extracted amplifier
+   * - C8
+     - The stretcher loop had 46 degrees at ff_cold in the armed state (41.4 degrees by double
+       injection).
+     - minor
+     - A 16 pF Miller capacitor moves the OTA's zero to 5 MHz, and smaller devices on ``follow``
+       lower its pole. At least 54.2 degrees in every state at the four corners (hand runs).
+     - stability row stability_stretcher
+
+Review of the work plan for corners, layout and model
+-----------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 28 29
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - D1
+     - Double injection can't be set up at nodes inside a listed cell or its extraction.
+     - serious
+     - Port pairs ``vout``/``fb`` and ``hold``/``sense``, joined in ``sipm_channel``.
+     - bench ``stability``
+   * - D2
+     - Once cfa_tia simulates from its extraction, a patch to its schematic reaches no bench.
+     - serious
+     - The layout key sits in the shared cell include, and the feedback fault patches the layout
+       script (``build = "make layout"``).
+     - planted layout fault, caught by zt_high
+   * - D3
+     - One device per extracted finger would make the channel about three times slower.
+     - serious
+     - Fewer, wider fingers: 380 devices in the extraction against about 700. The channel bench
+       takes about 117 s at tt on the extraction against 65 s on the schematic.
+     - CI time
+   * - D4
+     - The start-up row could not fail.
+     - serious
+     - Settling windows 2 us past the limit, final values from the window's end, a drift bound.
+     - bench ``startup``
+   * - D5
+     - The low-range auto-zero was in no work item.
+     - serious
+     - It belongs to the model and datasheet work and stays listed.
+     - signoff/pending (auto_zero)
+   * - S6
+     - A capacitance-only extraction leaves out the metal in series with the feedback resistors.
+     - minor
+     - The layout script calculates it: 2.24 ohm in the low range and 8.93 ohm in the high range
+       at typical metal (3.48 and 14.76 ohm at the high end), most of it in the vias at the rppd
+       ends. It is not in the simulated netlist, so the signed-off zt figures read that much low.
+       The paths were shortened with it counted.
+     - zt rows, README
