@@ -177,7 +177,7 @@ OTA's inverting input, joined to ``hold``). The comparator and the stretcher kic
 lines (finding C1 below), so every block got bias lines of its own from local legs of the bias
 mirror. Before any of it was built, one reviewer who had no part in the change worked failing cases
 through it on copies of the cells (schematic, hand ngspice runs at tt, ss_cold, ff_cold and ss_hot,
-64 fixed-seed mismatch samples at tt). The change was built with every fix below.
+64 fixed-seed mismatch samples at tt). The change was built with the fixes below.
 
 .. list-table::
    :header-rows: 1
@@ -231,8 +231,10 @@ through it on copies of the cells (schematic, hand ngspice runs at tt, ss_cold, 
      - The new netlist failed Newton and gmin stepping at tt and fell back to the transient
        operating point in 17 of 64 mismatch samples.
      - minor
-     - Nodesets for the six local lines.
-     - operating points of every bench (starting state)
+     - Gentler gmin stepping (``gminfactor=2`` in bench/nodeset.spice), which brings every bench
+       but the stability bench to a Newton operating point. The nodesets for the six lines are not
+       written yet.
+     - signoff notes; listed in signoff/pending (stability_start)
 
 The reviewer found no fault in the headroom of the new sources at ss_cold and ff_cold, the start-up
 of the new lines from a 1 us ramp, the amplifier's loop gain at the ``vout`` and ``fb`` pair (57.8

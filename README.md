@@ -44,7 +44,7 @@ Each block has its own pair of bias lines from a cascoded local leg of `bias_mir
 
 ## Results
 
-The amplifier `cfa_tia` is simulated from its capacitance-only extraction (Magic, from the drawn GDS). The other four blocks are simulated from their schematics with estimated wire loads. Every figure below comes from `signoff run signoff/channel.toml` in a CI run on a clean clone (benches in `bench/`, figures by `measure/post.py`), except jitter, which comes from `signoff sim signoff/channel.toml jitter --corner tt`. Corners: tt (3.3 V, 27 C), ss_hot (2.97 V, 85 C, wcs), ss_cold (2.97 V, -20 C, wcs), ff_cold (3.63 V, -20 C, bcs), and 16 fixed-seed mismatch samples at tt. Noise and jitter are .noise estimates.
+The amplifier `cfa_tia` is simulated from its capacitance-only extraction (Magic, from the drawn GDS). The other four blocks are simulated from their schematics with estimated wire loads. Every figure below comes from `signoff run signoff/channel.toml` in a CI run on a clean clone (benches in `bench/`, figures by `measure/post.py`). Corners: tt (3.3 V, 27 C), ss_hot (2.97 V, 85 C, wcs), ss_cold (2.97 V, -20 C, wcs), ff_cold (3.63 V, -20 C, bcs), and 16 fixed-seed mismatch samples at tt. Noise and jitter are .noise estimates.
 
 | Row | Specification's limit | tt | Range over corners or samples | Status |
 |---|---|---|---|---|
@@ -54,7 +54,7 @@ The amplifier `cfa_tia` is simulated from its capacitance-only extraction (Magic
 | -3 dB bandwidth, high range | at least 80 MHz (stretch 150) | 112 | 85.7 (ss_hot) to 136 (ff_cold) | met, stretch missed |
 | Peaking, high / low range | at most 1 dB | 0.06 / 0.00 | up to 0.18 / 0.35 (ff_cold) | met |
 | Output noise over the SPE peak, high range (.noise estimate) | at most 3% | 0.98 | up to 1.11 (ss_hot) | met |
-| Jitter sigma at half a photoelectron (.noise estimate over slope) | at most 50 ps (stretch 25) | 18.6 | | met at tt |
+| Jitter sigma at half a photoelectron (.noise estimate over slope) | at most 50 ps (stretch 25) | 18.6 | 14.3 (ff_cold) to 25.3 (ss_hot) | met, stretch missed |
 | Held peak linearity, 1 to 8 PE, low range | at most 3% | 1.45 | tt only | met |
 | Power, high / low range | at most 18 mW | 17.44 / 17.46 | tt only | met |
 | Timing pulses, 1 PE high range and 8 PE low range | exactly 2 | 2 | 2 at every corner and in all 16 samples | met |

@@ -10,7 +10,7 @@ The range drivers now make before they break:
 - The low-range compensation switch is driven with the low path, so the overlap, in which both paths are on and the gain is about 222 ohm, runs with the low-range compensation.
 - Each of the four gate lines (`high_on`, `high_off`, `low_on`, `low_off`) is an rppd into 0.8 pF, a cap_cmim topping up the gates it drives. Both halves of a gate then ramp together over 30 to 50 ns, and the channel charge and the gate-to-well charge of the wide gates reach the anode and `hiz` as a small current that the closed loop absorbs. The low lines are slower (60 kohm against 40 kohm), because the low path switches in while the high range and its 2 kohm gain are still in the loop.
 
-In steady state the gate lines sit at the rails, so the transimpedance, bandwidth and noise are unchanged.
+In steady state the gate lines sit at the rails, so the transimpedance, bandwidth and noise are unchanged. While the high range is selected, the free plate of the low-range compensation capacitor is held at `vout`, where `hiz` idles.
 
 ## User rule
 
@@ -30,7 +30,19 @@ Hand ngspice runs of the flattened channel deck at tt with 400 quiet microcells 
 
 With the kept driver `vout` is back within 2 mV of its final value 69 ns after the change to the low range and 222 ns after the change to the high range. Going low, the -4.7 mV dip is close to a 3 uA low-range threshold (about 6.5 mV at tt), so the user rule above still applies.
 
+On the extracted amplifier with the present cells, the range-change bench gives the figures below (`signoff run signoff/channel.toml`, bench `range_change`, low-range threshold 3 uA going low and 23.5 uA going high, reset 600 ns after the change).
+
+| Figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| largest `vout` excursion going low (mV) | +17.7 | +13.1 | +12.6 | +22.5 |
+| back within 2 mV going low (ns) | 67 | 117 | 112 | 54 |
+| `tpulse` edges going low | 0 | 1 | 0 | 0 |
+| largest `vout` excursion going high (mV) | -3.2 | -3.0 | -3.0 | -4.5 |
+| back within 2 mV going high (ns) | 275 | 287 | 271 | 245 |
+| `tpulse` edges going high | 0 | 0 | 0 | 0 |
+
 ## Failures and fixes
 
 - **Break edge into a bare hiz.** Make before break alone moved the glitch from the make to the break. At the break the compensation switch left `hiz` with 0.6 pF, and the staggered edges of its NMOS and PMOS (one inverter apart) put a doublet of about 170 mV on `hiz`. Slow, matched ramps on every gate line fixed it.
 - **Gate coupling through the PMOS wells.** With 10 ns ramps the make of the low path still pushed `vout` up by 73.6 mV. The range-gate PMOS wells sit on the anode, so the gate-to-well capacitance of xsp2 couples the falling `low_off` into the anode before either device conducts. The initial slope of an RC ramp sets that current, so the low lines got the slowest ramps.
+- **Range change into `vref`.** The free plate of the low-range compensation capacitor was held at `vref` while switched out. Its charge went into the reference filter at every change, and `vref` moved by 2.6 mV at tt and 5.3 mV at ff_cold (bench `bias_kick`, schematic). The plate is now held at `vout`, and the move is 0.21 to 0.31 mV over the corners.
