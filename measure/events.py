@@ -3,7 +3,7 @@ import re
 
 import numpy as np
 
-from . import rawfile, signals
+from . import rawfile, settling, signals
 
 FIRING_BRANCH = re.compile(r"^x(\w+)\s+\S+\s+\S+\s+sipm_fire\s+n=(\d+)\s+tphoton=(\S+)\s*$",
                            re.IGNORECASE | re.MULTILINE)
@@ -85,24 +85,7 @@ def flat_from(t, y, start, stop, tolerance):
         raise signals.MeasureError("a flatness tolerance must be larger than zero")
     final = signals.value_at(t, y, stop)
     signals.value_at(t, y, start)
-    t, y = np.asarray(t, dtype=float), np.asarray(y, dtype=float)
-    inside = np.nonzero((t >= start) & (t <= stop))[0]
-    away = inside[np.abs(y[inside] - final) > tolerance]
-    if away.size == 0:
-        return float(start)
-    last = away[-1]
-    error = np.abs(y[last:last + 2] - final)
-    fraction = (error[0] - tolerance) / (error[0] - error[1])
-    return float(t[last] + fraction * (t[last + 1] - t[last]))
-
-
-def _deck_text(folder):
-    path = os.path.join(folder, "run.sp")
-    try:
-        with open(path) as handle:
-            return handle.read()
-    except OSError:
-        raise signals.MeasureError(f"{path}: the deck that ran is missing") from None
+    return start + settling.recovery_time(t, y, start, stop, final, tolerance)
 
 
 def _waves(folder, name, vectors):
@@ -112,9 +95,9 @@ def _waves(folder, name, vectors):
 
 # PULSES PER EVENT
 def large_pulses(folder, parameters):
-    from .post import emit, need, timing_edges
+    from .post import deck_text, emit, need, timing_edges
     window, supply = need(parameters, "twindow", "vdd")
-    branches = firing_branches(_deck_text(folder))
+    branches = firing_branches(deck_text(folder))
     time, (vout, tpulse) = _waves(folder, "large_pulses.raw", ("v(vout)", "v(tpulse)"))
 
     counts, outside = edges_per_event(timing_edges(time, tpulse, supply),
@@ -132,13 +115,13 @@ def large_pulses(folder, parameters):
 
 # BIAS LINES
 def bias_kick(folder, parameters):
-    from .post import emit, need
+    from .post import deck_text, emit, need
     reference, quiet, settle, read, change = need(parameters, "fref", "tquiet", "tsettle", "tarea", "trange")
     breakdown, diode, quench = need(parameters, "vbd", "cd", "cq")
     plot = rawfile.single(os.path.join(folder, "bias_kick_ac.raw"))
     transimpedance = signals.magnitude_at(np.real(plot["frequency"]), plot["v(vout)"], reference)
 
-    branches = firing_branches(_deck_text(folder))
+    branches = firing_branches(deck_text(folder))
     time, (vout, vref, anode, cathode) = _waves(
         folder, "bias_kick.raw", ("v(vout)", "v(xdut.vref)", "v(anode)", "v(cathode)"))
 
@@ -163,9 +146,9 @@ def bias_kick(folder, parameters):
 
 # HELD VALUE TIMING
 def hold_timing(folder, parameters):
-    from .post import emit, need
+    from .post import deck_text, emit, need
     read, share = need(parameters, "tread", "tolerance")
-    branches = firing_branches(_deck_text(folder))
+    branches = firing_branches(deck_text(folder))
     time, (vhold,) = _waves(folder, "hold_timing.raw", ("v(vhold)",))
 
     for name, count, photon in branches:

@@ -17,16 +17,19 @@ def spice_number(text):
     return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
 
 
-def deck_parameters(folder):
-    """Plain numeric .param values of the deck that ran, so the sequence is written once."""
+def deck_text(folder):
     path = os.path.join(folder, "run.sp")
     try:
         with open(path) as handle:
-            lines = handle.read().splitlines()
+            return handle.read()
     except OSError:
         raise signals.MeasureError(f"{path}: the deck that ran is missing") from None
+
+
+def deck_parameters(folder):
+    """Plain numeric .param values of the deck that ran, so the sequence is written once."""
     values = {}
-    for line in lines:
+    for line in deck_text(folder).splitlines():
         if line.lower().startswith(".param"):
             for name, value in re.findall(r"(\w+)\s*=\s*([-+0-9.][\w.+-]*)", line):
                 try:
