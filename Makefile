@@ -39,10 +39,16 @@ test: layout pytest pending signoff
 pytest: setup
 	python3 -m pytest -q tests
 
+# The configurations run side by side, so that the short ones take the cores
+# that the channel's last runs leave idle. Each log is printed whole.
 signoff: setup
-	@status=0; for config in $(CONFIGS); do \
-	  echo "== signoff run $$config"; \
-	  signoff run $$config || status=1; \
+	@mkdir -p build/logs; pids=(); \
+	for config in $(CONFIGS); do \
+	  signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids+=($$!); \
+	done; \
+	status=0; index=0; for config in $(CONFIGS); do \
+	  wait $${pids[$$index]} || status=1; index=$$((index + 1)); \
+	  echo "== signoff run $$config"; cat build/logs/$$(basename $$config .toml).log; \
 	done; exit $$status
 
 pending:
@@ -59,7 +65,7 @@ plots: setup layout
 # Each block's shortest bench once at every crossing corner, into its own folder.
 CROSSING_BENCHES := bias_start follower_dc tia_ac single_low channel
 
-crossings: setup
+crossings: setup layout
 	signoff sim signoff/crossings/blocks.toml $(CROSSING_BENCHES) -j 2 --out build/signoff/crossings
 
 clean:

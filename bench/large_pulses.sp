@@ -31,9 +31,11 @@ xlow_40 cathode anode sipm_fire n=40 tphoton=10200n
 xlow_60 cathode anode sipm_fire n=60 tphoton=10800n
 xquiet cathode anode sipm_quiet n=155
 
+* Steps up to 1 ns. The pulse counts are the same as with 100 ps, and the
+* peaks of vout agree within 0.5% (tt), at a fifth of the run time.
 .control
 save v(vout) v(tpulse) v(vhold)
-tran 100p 11400n
+tran 1n 11400n
 write large_pulses.raw v(vout) v(tpulse) v(vhold)
 .endc
 .end

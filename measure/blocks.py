@@ -37,8 +37,10 @@ def bias_start(folder, parameters):
     latest = 0.0
     for line in LINES:
         wave = plot[f"v(xdut.{line})"]
+        seconds = settling.settling_time(time, wave, ramp, stop)
         emit(f"{line}_v", signals.mean_over(time, np.real(wave), tail, stop))
-        latest = max(latest, settling.settling_time(time, wave, ramp, stop))
+        emit(f"{line}_settle_us", seconds * 1e6)
+        latest = max(latest, seconds)
     emit("lines_settle_us", latest * 1e6)
     emit("supply_ma", -signals.mean_over(time, np.real(plot["i(vsupply)"]), tail, stop) * 1e3)
 

@@ -56,6 +56,8 @@ def test_bias_start_settles_from_the_ramp(tmp_path, monkeypatch, capsys):
     values = printed(capsys)
     assert values["vref_settle_us"] == pytest.approx(0.1 * np.log(0.1 / 2e-3), rel=0.01)
     assert values["lines_settle_us"] == pytest.approx(0.2 * np.log(0.02 / 2e-3), rel=0.01)
+    assert values["vbp_cmp_settle_us"] == pytest.approx(values["lines_settle_us"])
+    assert values["vbn_tia_settle_us"] == 0
     assert values["vbn_str_v"] == pytest.approx(0.84)
     assert values["vref_v"] == pytest.approx(1.35, abs=1e-6)
     assert values["supply_ma"] == pytest.approx(5.0)

@@ -114,6 +114,8 @@ The extraction carries no resistance, so the script sums the metal and cuts in s
 
 The low-range figure is well above the 0.25 ohm aimed at. Most of it sits in the Via1 and Via2 arrays at the 2 um rppd heads and in the strips of the gates (9 ohm per cut at typical). We count the typical value in the gain and shortened the rppd to centre the corners with it included (below).
 
+The amplifier's own configuration simulates Magic's rc extraction (`parasitics = "rc"`, 3760 wiring resistors), so its sign-off carries this wiring. It reads 1983.1 / 246.4 ohm at tt, 2226.3 / 279.4 ohm at ss_hot, 2181.5 / 272.5 ohm at ss_cold and 1774.3 / 220.5 ohm at ff_cold, with 108.8, 81.8, 85.6 and 132.3 MHz of high-range bandwidth (`signoff run signoff/cfa_tia.toml`, `amplifier_ac`, rc extraction). That is within 1 ohm of the capacitance-only extraction plus the script's sums. The channel benches keep the capacitance-only extraction, because the rc netlist made the channel bench take 418 s against 140 s at tt (run side by side on a copy with `parasitics = "rc"` for the channel). In that run the high-range photoelectron at `vout` fell from 78.0 to 75.6 mV and the held ratio rose from 0.846 to 0.859.
+
 ### Centring
 
 The figures below come from the extracted amplifier in the channel (`signoff sim signoff/channel.toml tia_ac --corner C --samples 0`, and `amplifier_ac` of `signoff/cfa_tia.toml` for ss_cold). The rppd are xrh1 and xrh2 at l = 7.25 um (was 7.325) and xrl1 and xrl2 at l = 3.365 um (was 3.455). The transimpedance with wiring adds the typical wiring resistance.
@@ -156,7 +158,8 @@ With the bias lines split per block and the comparator and stretcher as they sta
 - With a 200 uA standing input current (`vout` 0.4 V below idle) the high range keeps its gain (1965 ohm at tt, 2169 ohm at ss_cold), but its bandwidth drops to 45 MHz (tt) and 37 MHz (ss_cold), because the current sink of xmn3 leaves saturation.
 - The PMOS wells of xmp2, the range gates and xmp4 are tied to their sources. Their well capacitance to the substrate is not in the schematic and comes only from the extraction.
 - Noise was checked against 4kTR for one rppd path and one gate. No per-device noise breakdown has been made yet.
-- The wiring resistance of the feedback paths (2.24 and 8.93 ohm at typical metal) is counted in the gain but not simulated, and it moves with the metal corner by about 1.2 ohm in the low range.
+- The channel benches run the capacitance-only extraction, so their transimpedance reads low by the wiring (2.3 and 7.9 ohm at tt) and their bandwidth about 3 MHz high.
+- High-range peaking reaches 0.54 dB at ss MOS, bcs passives and 85 C, where the SiPM's 5.3 pF at the anode against the input diamond's output resistance lowers the second pole. The schematic without wire loads reads 1.10 dB there, so the compensation is judged on the extraction only (Crossings, high-range peaking at hot crossings).
 - The mirror and diamond rows have no dummy devices at their ends yet.
 - The cell is 303 by 394 um, mostly cap_cmim and the folded driver rppd, and the passive column is taller than the transistor rows.
 - The extracted channel bench takes about twice the schematic's time. The 50 unit fingers of xmn1b and xmp1b could be widened if the comparator replica follows.
