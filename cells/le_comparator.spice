@@ -31,8 +31,14 @@ xwth threshold vss cparasitic c=30f
 xpretail pretail vbn vss vss sg13_hv_nmos w=80u l=1u ng=20       ; 20 units, 200 uA
 xprein1 prep vin pretail vss sg13_hv_nmos w=20u l=0.45u ng=4      ; about 30 fF on vin
 xprein2 pren threshold pretail vss sg13_hv_nmos w=20u l=0.45u ng=4
-xpreload1 prep prep vdd vdd sg13_hv_pmos w=6u l=0.4u ng=2         ; gain about 1.6, no latch-up of the pair
-xpreload2 pren pren vdd vdd sg13_hv_pmos w=6u l=0.4u ng=2
+
+* Each load is a diode of three fingers beside a cross-coupled device of one
+* finger. The cross-coupled part has a third of the diode's gm, so the stage
+* gain nearly doubles (about 5) and the pair still has one stable state.
+xpreload1 prep prep vdd vdd sg13_hv_pmos w=4.5u l=0.4u ng=3
+xpreload2 pren pren vdd vdd sg13_hv_pmos w=4.5u l=0.4u ng=3
+xprecross1 prep pren vdd vdd sg13_hv_pmos w=1.5u l=0.4u ng=1
+xprecross2 pren prep vdd vdd sg13_hv_pmos w=1.5u l=0.4u ng=1
 
 * SECOND STAGE
 xmidtail midtail vbn vss vss sg13_hv_nmos w=60u l=1u ng=15        ; 15 units, 150 uA
@@ -43,9 +49,9 @@ xmidload2 midp midp vdd vdd sg13_hv_pmos w=4u l=0.4u ng=1
 
 * HYSTERESIS
 * While tpulse is high a small current is taken from midn, which holds the
-* output until vin comes back above the threshold by a few mV. It is off at
-* idle, so the set point is not moved and nothing loads decide.
-xhytail hytail vbn vss vss sg13_hv_nmos w=1u l=4u ng=1           ; 1/16 of a unit, about 0.6 uA
+* output until vin comes back above the threshold by a few tenths of a mV.
+* It is off at idle, so the set point is not moved and nothing loads decide.
+xhytail hytail vbn vss vss sg13_hv_nmos w=2u l=4u ng=1           ; 1/8 of a unit, about 1.2 uA
 xhy1 midn tpulse hytail vss sg13_hv_nmos w=1u l=0.45u ng=1
 
 * THIRD STAGE
@@ -53,7 +59,7 @@ xsectail sectail vbn vss vss sg13_hv_nmos w=120u l=1u ng=30       ; 30 units, 30
 xsecin1 secm midp sectail vss sg13_hv_nmos w=10u l=0.45u ng=2
 xsecin2 decide midn sectail vss sg13_hv_nmos w=10u l=0.45u ng=2
 xsecmir1 secm secm vdd vdd sg13_hv_pmos w=8u l=0.4u ng=2
-xsecmir2 decide secm vdd vdd sg13_hv_pmos w=7.5u l=0.4u ng=2      ; 6% short, keeps decide low at a 6 mV idle
+xsecmir2 decide secm vdd vdd sg13_hv_pmos w=8u l=0.4u ng=2
 
 * OUTPUT STAGE
 * tpulse is the NAND of sense and idle, so it rises with the comparator and

@@ -30,13 +30,14 @@ The rows are the specification's limits. In addition, `vref` is held to the anod
 
 ## Results on the present cells
 
-The figures below come from one run on the present cells, with the amplifier extracted and every other block as a schematic:
+The figures below come from two runs on the present cells, with the amplifier extracted and every other block as a schematic. The first ran the bias, follower and amplifier benches, and the second the comparator and stretcher benches once the comparator's preamp had its cross-coupled loads:
 
 ```
 signoff sim signoff/crossings/blocks.toml bias_start follower_dc tia_ac -j 2 --out build/signoff/crossings
+signoff sim signoff/crossings/blocks.toml single_low channel -j 3 --out build/signoff/crossings_final
 ```
 
-Every row of these three benches is met at every crossing. Each operating point converged by gmin stepping, none through the transient fallback. Settling times count from the end of the supply ramp. The three NMOS lines are copies of one leg and read the same level, as do the three PMOS lines.
+Every row of the five benches is met at every crossing. Each operating point converged by gmin stepping, none through the transient fallback. Settling times count from the end of the supply ramp. The three NMOS lines are copies of one leg and read the same level, as do the three PMOS lines.
 
 | Figure | ss_cold_3v63 | ff_hot_2v97 | ff_hot_3v63 | ss_bcs_cold | ss_bcs_hot | ff_wcs_cold | ff_wcs_hot |
 |---|---|---|---|---|---|---|---|
@@ -58,12 +59,16 @@ Every row of these three benches is met at every crossing. Each operating point 
 | bandwidth high (MHz) | 91.2 | 129.7 | 132.0 | 127.0 | 120.5 | 92.7 | 95.8 |
 | peaking high (dB) | 0.01 | 0.41 | 0.47 | 0.21 | 0.54 | 0.01 | 0.04 |
 | peaking low (dB) | 0.00 | 0.45 | 0.64 | 0.18 | 0.29 | 0.00 | 0.00 |
-| single_low pulses, held ratio | not yet rerun | not yet rerun | not yet rerun | not yet rerun | not yet rerun | not yet rerun | not yet rerun |
-| channel pulses, hold_high, hold_low, reset | not yet rerun | not yet rerun | not yet rerun | not yet rerun | not yet rerun | not yet rerun | not yet rerun |
+| single_low pulses | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| single_low held ratio | 0.904 | 0.727 | 0.737 | 0.871 | 0.749 | 0.926 | 0.805 |
+| channel pulses | 2 | 2 | 2 | 2 | 2 | 2 | 2 |
+| hold_high | 0.890 | 0.755 | 0.754 | 0.882 | 0.754 | 0.899 | 0.800 |
+| hold_low | 0.886 | 0.732 | 0.731 | 0.870 | 0.725 | 0.900 | 0.788 |
+| reset (%) | 0.01 | 0.09 | 0.09 | 0.07 | 0.10 | 0.08 | 0.18 |
 
 The extraction carries no wire resistance. The typical wiring of the feedback paths (8.9 ohm high, 2.2 ohm low, from the layout script) adds to the transimpedance above, which leaves the lowest low-range figure at about 224.6 ohm (ff_hot_3v63) against 212.5 ohm.
 
-`single_low` and `channel` have not been run on the present cells, because the comparator is being changed. Their rows stay open at every crossing until they are.
+The held ratios are lowest at 85 C with bcs passives (0.725 in the low range at ss_bcs_hot), where the stretcher captures the fast peak least well. One low-range photoelectron at 3 uA is counted at every crossing, including ss_bcs_hot, where the earlier comparator missed it.
 
 ## High-range peaking at hot crossings with bcs passives
 
