@@ -47,15 +47,8 @@ def edges_per_event(edges, photons, window):
     ordered = sorted(photons)
     if any(later - earlier < window for earlier, later in zip(ordered, ordered[1:])):
         raise signals.MeasureError("event windows overlap")
-    counts = [0] * len(photons)
-    outside = 0
-    for edge in edges:
-        hits = [index for index, photon in enumerate(photons) if photon <= edge <= photon + window]
-        if hits:
-            counts[hits[0]] += 1
-        else:
-            outside += 1
-    return counts, outside
+    counts, outside = signals.edges_in_windows(edges, photons, window)
+    return counts, len(outside)
 
 
 def largest_move(t, y, start, stop, reference_start, reference_stop):
@@ -89,8 +82,8 @@ def flat_from(t, y, start, stop, tolerance):
 
 
 def _waves(folder, name, vectors):
-    plot = rawfile.single(os.path.join(folder, name))
-    return np.real(plot["time"]), [np.real(plot[vector]) for vector in vectors]
+    waves = settling.read_waves(os.path.join(folder, name), vectors)
+    return waves["time"], [waves[vector] for vector in vectors]
 
 
 # PULSES PER EVENT

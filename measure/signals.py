@@ -69,21 +69,24 @@ def rising_edges(t, y, low, high):
     return edges
 
 
-def count_pulses(edges, photons, window, start, excluded):
-    """Edges in a window after each photon plus dark edges, the excluded span apart."""
+def edges_in_windows(edges, photons, window):
+    """Edges from each photon to `window` after it, and the edges outside every window."""
     in_window = [0] * len(photons)
-    dark = 0
-    glitches = 0
+    outside = []
     for edge in edges:
-        if edge < start:
-            continue
         hits = [index for index, photon in enumerate(photons) if photon <= edge <= photon + window]
         if hits:
             in_window[hits[0]] += 1
-        elif excluded[0] <= edge <= excluded[1]:
-            glitches += 1
         else:
-            dark += 1
+            outside.append(edge)
+    return in_window, outside
+
+
+def count_pulses(edges, photons, window, start, excluded):
+    """Edges in a window after each photon plus dark edges, the excluded span apart."""
+    in_window, outside = edges_in_windows([edge for edge in edges if edge >= start], photons, window)
+    glitches = sum(1 for edge in outside if excluded[0] <= edge <= excluded[1])
+    dark = len(outside) - glitches
     return {
         "pulses": sum(in_window) + dark,
         "range_glitches": glitches,
