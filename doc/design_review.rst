@@ -219,7 +219,9 @@ through it on copies of the cells (schematic, hand ngspice runs at tt, ss_cold, 
        2.70 mV, still 1.06 mV off 200 ns later.
      - serious
      - The plate is held at ``vout``, where ``hiz`` idles, through the same hold switches. A range
-       change now moves ``vref`` by 0.21 to 0.31 mV over the corners.
+       change then moved ``vref`` by 0.21 to 0.31 mV over the corners. The rest was a gate line
+       beside the ``vref`` trunk of the drawn amplifier. With ``vref`` drawn between the supply
+       trunks it moves 0.0074 to 0.0195 mV.
      - range-change bench in both directions
    * - P-5
      - Each unbuffered local diode ran at a Vds of 0.83 V against 0.36 V in the master, so copies
@@ -232,9 +234,11 @@ through it on copies of the cells (schematic, hand ngspice runs at tt, ss_cold, 
        operating point in 17 of 64 mismatch samples.
      - minor
      - Gentler gmin stepping (``gminfactor=2`` in bench/nodeset.spice), which brings every bench
-       but the stability bench to a Newton operating point. The nodesets for the six lines are not
-       written yet.
-     - signoff notes; listed in signoff/pending (stability_start)
+       but the stability bench to a Newton operating point. The stability bench, whose armed
+       stretcher is an integrator in a loop of very high DC gain, carries hints on the named nodes
+       of all five blocks, the six lines included, from the mean of its operating points over the
+       four corners. All ten of its runs now take Newton alone at every corner.
+     - signoff notes; stability bench at the four corners (notes on the channel)
 
 The reviewer found no fault in the headroom of the new sources at ss_cold and ff_cold, the start-up
 of the new lines from a 1 us ramp, the amplifier's loop gain at the ``vout`` and ``fb`` pair (57.8
@@ -363,6 +367,8 @@ Review of the work plan for corners, layout and model
      - minor
      - The layout script calculates it: 2.24 ohm in the low range and 8.93 ohm in the high range
        at typical metal (3.48 and 14.76 ohm at the high end), most of it in the vias at the rppd
-       ends. It is not in the simulated netlist, so the signed-off zt figures read that much low.
-       The paths were shortened with it counted.
-     - zt rows, README
+       ends. The paths were shortened with it counted. The amplifier's own configuration
+       simulates the rc extraction, which reads 1983 / 246.4 ohm at tt, within 1 ohm of that sum.
+       The channel benches keep the capacitance-only extraction, which runs three times faster.
+     - row bw_high of the amplifier's configuration (rc extraction); channel zt rows; listed in
+       signoff/pending (feedback_wiring)

@@ -201,14 +201,16 @@ PASSIVE_ANCHOR = ("compensation_caps", "output_nmos")  # xcc sits level with the
 
 # Channel trunks in Metal3, left to right, with their widths. vout and fb
 # sit side by side so the level above joins them with a short strap.
+# vref runs between the supply trunks, because beside the range gate lines
+# their full-supply ramps pulled about 5 fC out of it at every range change.
 CHANNEL = [
     ("fl", 8.0), ("fb", 6.0), ("vout", 3.0), ("fh", 4.0), ("anode", 8.0), ("vss", 3.0),
-    ("hiz", 0.6), ("vdd", 3.0), ("on", 0.6), ("op", 0.6), ("cfree", 0.6), ("dn", 0.6),
+    ("vref", 0.6), ("vdd", 3.0), ("hiz", 0.6), ("on", 0.6), ("op", 0.6), ("cfree", 0.6), ("dn", 0.6),
     ("dp", 0.6), ("gn", 0.6), ("gp", 0.6), ("xt", 0.6), ("yt", 0.6), ("xb", 0.6), ("yb", 0.6),
     ("st1", 1.0), ("st3", 1.0), ("sb1", 1.0), ("sb3", 1.0), ("vcpl", 0.6), ("vcnl", 0.6),
     ("rtb", 0.6), ("rbb", 0.6), ("nsel", 0.6), ("nslow", 0.6), ("late", 0.6), ("high_ond", 0.6),
     ("high_offd", 0.6), ("low_ond", 0.6), ("low_offd", 0.6), ("high_on", 0.6), ("high_off", 0.6),
-    ("low_on", 0.6), ("low_off", 0.6), ("vbn", 0.6), ("vbp", 0.6), ("vref", 0.6), ("range_high", 0.6),
+    ("low_on", 0.6), ("low_off", 0.6), ("vbn", 0.6), ("vbp", 0.6), ("range_high", 0.6),
 ]
 LEVEL_HEIGHT = {"fb": 3.0, "fl": 3.0, "fh": 1.6, "fh1": 1.6}
 ROW_GAP = 2.6

@@ -139,6 +139,8 @@ With the bias lines split per block and the comparator and stretcher as they sta
 
 **Wiring resistance.** The first estimate was 4.12 ohm in the low range and 12.0 ohm in the high range, mostly through 3 um trunks and 1.6 um levels. Trunks of 6 to 8 um, 3 um levels at the rppd heads and ten 1 um tracks across each range gate brought it to 2.24 and 8.93 ohm. Going below 0.25 ohm needs the gates and rppd joined in Metal1 without cuts, which this row scheme does not draw.
 
+**`vref` beside a range gate line.** The `vref` trunk ran 2.7 um from the `low_off` trunk over 90 um, with 1.32 fF between them, and the gate line's full-supply ramp pulled about 5 fC out of `vref` at every range change. That moved `vref` by 0.31 mV at ff_cold (bench `bias_kick`, extracted). `vref` now runs between the `vss` and `vdd` trunks and `hiz` just right of `vdd`, which leaves 0.087 fF and 0.0074 to 0.0195 mV over the corners.
+
 **Port labels off their metal.** LVS first found `vbn` and `vbp` without their gates. Their trunks reached only one 0.29 um track, and the label sat 0.4 um below the top of that track, off the Metal3. Every port trunk now extends 1 um on either side of its label.
 
 **nBuLay between well taps.** DRC gave NBL.c (3.2 um of PWell between nBuLay of different nets), because the ntap1 PCell draws nBuLay and the taps of neighbouring wells were 2.9 um apart. Wells of different nets in one row are now 4 um apart.

@@ -84,7 +84,7 @@ A 1 ns step from 7 mV above to 1.5 mV below the pin node, the overdrive of one l
 | jitter, ss_hot (ps) | 24.4 | 25.3 |
 | power, high and low range, tt (mW) | 17.40, 17.42 | 17.44, 17.46 |
 | bias_kick, `vref` move after 1 and 8 PE, tt (mV) | 0.003, 0.013 | |
-| bias_kick, `vref` move after a range change, tt (mV) | 0.26 | |
+| bias_kick, `vref` move after a range change, tt (mV) | 0.26 (0.012 once `vref` was moved between the supply trunks of the amplifier's layout) | |
 | bias_kick, SPE charge, tt (%) | 99.8 | 99.8 |
 | linearity, tt (%) | 1.57 | |
 

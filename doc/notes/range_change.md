@@ -45,4 +45,4 @@ On the extracted amplifier with the present cells, the range-change bench gives 
 
 - **Break edge into a bare hiz.** Make before break alone moved the glitch from the make to the break. At the break the compensation switch left `hiz` with 0.6 pF, and the staggered edges of its NMOS and PMOS (one inverter apart) put a doublet of about 170 mV on `hiz`. Slow, matched ramps on every gate line fixed it.
 - **Gate coupling through the PMOS wells.** With 10 ns ramps the make of the low path still pushed `vout` up by 73.6 mV. The range-gate PMOS wells sit on the anode, so the gate-to-well capacitance of xsp2 couples the falling `low_off` into the anode before either device conducts. The initial slope of an RC ramp sets that current, so the low lines got the slowest ramps.
-- **Range change into `vref`.** The free plate of the low-range compensation capacitor was held at `vref` while switched out. Its charge went into the reference filter at every change, and `vref` moved by 2.6 mV at tt and 5.3 mV at ff_cold (bench `bias_kick`, schematic). The plate is now held at `vout`, and the move is 0.21 to 0.31 mV over the corners.
+- **Range change into `vref`.** The free plate of the low-range compensation capacitor was held at `vref` while switched out. Its charge went into the reference filter at every change, and `vref` moved by 2.6 mV at tt and 5.3 mV at ff_cold (bench `bias_kick`, schematic). The plate is now held at `vout`, which left 0.21 to 0.31 mV over the corners. The rest was the `low_off` gate line beside the `vref` trunk in the amplifier's layout (1.32 fF). With `vref` drawn between the supply trunks the move is 0.0074 to 0.0195 mV (bench `bias_kick`, extracted amplifier).
