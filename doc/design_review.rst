@@ -301,7 +301,8 @@ failing case.
      - minor
      - The integrator wound up once ``vin`` returned, and xinn's gate charge moved ``hold``. A diode
        from ``first`` to ``gate`` stops the wind-up.
-     - bench ``hold_timing`` (earliest sample time and drift, printed)
+     - own rows hold_flat_1pe and hold_flat_8pe (bench ``hold_timing``, flat within 1% from
+       50 ns on; earliest sample time 8.3 to 36.9 ns over the corners), drift printed
    * - C6
      - Some benches reached their operating point only through the transient fallback, with the
        arm latch set.
