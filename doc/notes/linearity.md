@@ -18,3 +18,5 @@ What each attempt showed:
 - Attempt 4 meets the row, but not by a flat stretcher. Its held/vout ratio is 0.863 at N = 1, falls to 0.843 at N = 3 and 4 and rises to 0.853 at N = 8, a spread of 2.4%. That bend partly offsets the curvature of the `vout` depths, so with a perfectly linear `vout` the ratio alone would give about 2.5%. A change to either block moves the row. A second round on the amplifier output buffer (1.56% on `vout`) was not kept, because together with the stretcher's input filter it peaked 1.025 dB at ff_cold in the high range.
 
 The row is met. After the amplifier's mirrors were degenerated to cut the DC offset under mismatch, it reads 2.21% (`signoff run`, tt, schematic), because the lower bandwidth changes the shape of the `vout` pulse. It is no longer listed as open.
+
+The row depends on the time step. On the present cells at tt (extracted amplifier) the linearity bench read 1.451% with steps up to 50 ps, 1.445% with 100 ps, 0.698% with 1 ns and `trtol=1`, and 0.154% with 1 ns (`signoff sim signoff/channel.toml linearity --corner tt --samples 0` on copies of the project with the step changed). The held value at 8 PE moved from 65.16 to 66.36 mV between 50 ps and 1 ns, while the longer event benches gave the same counts and moves at 1 ns. The linearity bench therefore keeps its 100 ps steps.
