@@ -20,8 +20,8 @@ xhigh_8 cathode anode sipm_fire n=8 tphoton=3000n
 xquiet cathode anode sipm_quiet n=391
 Iac 0 anode dc 0 ac 1
 
-* Steps up to 1 ns. The moves of vref and the charge read the same as with
-* 100 ps to within 0.05% (tt), at a sixth of the run time.
+* Steps up to 1 ns. The range move and the charge agree with a 100 ps run
+* within 0.05% and the pulse moves within 3% (tt), at a sixth of the run time.
 .control
 save v(vout)
 ac dec 10 10k 1meg

@@ -15,8 +15,8 @@ Vreset reset_drive 0 pwl(0 {vdd} {trelease} {vdd} {trelease + 1n} 0
 xfire cathode anode sipm_fire n=1 tphoton={tphoton}
 xquiet cathode anode sipm_quiet n=399
 
-* Steps up to 1 ns. Edge counts and excursions are the same as with 100 ps,
-* and the held ratios agree within 0.5% (tt), at a third of the run time.
+* Steps up to 1 ns. Edge counts are the same as with 100 ps, the held ratios
+* agree within 0.5% and the excursions within 2% (tt), at a third of the run time.
 .control
 save v(vout) v(vhold) v(tpulse)
 tran 1n 1850n
