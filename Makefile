@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml %.inc.toml,$(wildcard signoff/*.toml))
 BENCH ?= channel
 CORNER ?= tt
 
-.PHONY: all setup channel bench test pytest signoff pending plots layout crossings clean
+.PHONY: all setup channel bench test pytest signoff pending plots layout model spectrum-long model-linearity datasheet crossings clean
 
 all: test
 
@@ -24,7 +24,7 @@ setup: $(VENV)/done
 channel: setup layout
 	signoff sim signoff/channel.toml channel --corner tt --samples 0
 
-bench: setup layout
+bench: setup layout model
 	signoff sim signoff/channel.toml $(BENCH) --corner $(CORNER)
 
 # LAYOUT
@@ -33,8 +33,29 @@ bench: setup layout
 layout:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/cfa_tia.py
 
+# AMPLIFIER MODEL
+model: build/model/cfa_tia.osdi
+
+build/model/cfa_tia.osdi: model/cfa_tia.va
+	@command -v openvaf >/dev/null || { echo "openvaf is not installed; it compiles the amplifier model"; exit 1; }
+	@mkdir -p build/model
+	openvaf $< -o $@
+
+# Longer records on the model, outside CI. Each draws on one model run at tt.
+MODEL_RUN := build/model/record/spec/model/tt
+
+$(MODEL_RUN)/steps/spe_1.raw: model/cfa_tia.va model/bench.py
+	$(MAKE) setup layout model
+	signoff sim signoff/channel.toml model --corner tt --out build/model/record
+
+spectrum-long: $(MODEL_RUN)/steps/spe_1.raw
+	PYTHONPATH=. python3 model/bench.py --from-run $(MODEL_RUN) --events 100000
+
+model-linearity: $(MODEL_RUN)/steps/spe_1.raw
+	PYTHONPATH=. python3 model/linearity.py $(MODEL_RUN)
+
 # TESTS AND SIGN-OFF
-test: layout pytest pending signoff
+test: layout model pytest pending signoff
 
 pytest: setup
 	python3 -m pytest -q tests
@@ -60,6 +81,29 @@ plots: setup layout
 	# A missed row does not stop the plots; a run that wrote no raw file does, in measure.plots.
 	-for bench in tia_ac channel linearity; do signoff sim signoff/channel.toml $$bench --corner tt; done
 	python3 -m measure.plots
+
+# DATASHEET RUNS, OUTSIDE CI
+# Each run goes to the folder that measure.plots and doc/datasheet.md name.
+DATASHEET_OUT := build/datasheet
+SWEEPS := tt:tt ss_hot:ss ff_cold:ff
+
+datasheet: setup layout model $(MODEL_RUN)/steps/spe_1.raw
+	for sweep in $(SWEEPS); do corner=$${sweep%%:*}; process=$${sweep##*:}; \
+	  for bench in tia_ac noise; do \
+	    signoff sim signoff/channel.toml $$bench --corner $$corner --at temp=-20,27,85 --samples 0 -j 2 \
+	      --out $(DATASHEET_OUT)/$${bench}_$$process || exit 1; \
+	  done; \
+	done
+	signoff sim signoff/channel.toml power --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 2 --out $(DATASHEET_OUT)/power
+	for bench in channel linearity jitter; do \
+	  signoff sim signoff/channel.toml $$bench --corner tt --samples 0 --out $(DATASHEET_OUT)/$${bench}_tt || exit 1; \
+	done
+	signoff sim bench/datasheet.toml datasheet_second_pulse --corner tt --samples 0 --out $(DATASHEET_OUT)/second_pulse_tt
+	signoff sim bench/datasheet.toml datasheet_threshold --corner tt,ss_hot,ss_cold,ff_cold --samples 0 --out $(DATASHEET_OUT)/threshold_corners
+	signoff sim bench/datasheet.toml datasheet_threshold --corner tt --samples 16 -j 2 --out $(DATASHEET_OUT)/threshold_mismatch
+	python3 -m measure.plots datasheet
+	python3 -m measure.area
+	PYTHONPATH=. python3 model/bench.py --from-run $(MODEL_RUN) --plot doc/plots/spectrum.png
 
 # CROSSINGS, OUTSIDE CI
 # Each block's shortest bench once at every crossing corner, into its own folder.

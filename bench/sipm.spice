@@ -2,8 +2,8 @@
 * Microcell values from the SiPM SPICE model of Villa et al. A firing
 * branch lumps n cells that fire together, a quiet branch lumps the rest.
 
-.subckt sipm_fire cathode anode params: n=1 tphoton=100n
-.param vbd=24 rd=400 rq=1.2meg cd=50f cq=18f ilatch=20u
+.subckt sipm_fire cathode anode params: n=1 tphoton=100n vbd=24 rq=1.2meg
+.param rd=400 cd=50f cq=18f ilatch=20u
 Cd cathode m {n*cd}
 Rq m anode {rq/n}
 Cq m anode {n*cq}

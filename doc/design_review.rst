@@ -373,3 +373,113 @@ Review of the work plan for corners, layout and model
        The channel benches keep the capacitance-only extraction, which runs three times faster.
      - row bw_high of the amplifier's configuration (rc extraction); channel zt rows; listed in
        signoff/pending (feedback_wiring)
+
+Review of the comparator auto-zero
+----------------------------------
+
+An auto-zero of the comparator during reset was proposed for S4. It would have added a ``reset``
+port to le_comparator, shorted the threshold rppd during reset, stored the preamp's output
+difference on two coupling capacitors ahead of the second stage and held ``decide`` low. Because it
+changes the block's ports, one reviewer who had no part in the proposal worked failing cases through
+it before anything was built. The reviewer ran a DC sweep of the threshold pin over 16 fixed-seed
+mismatch samples (tt, extracted amplifier, low range), a trial copy of the proposed comparator and a
+leakage run at 85 C. The sweep splits the error, referred to the preamp input, into three parts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 30
+
+   * - Part, 16 samples
+     - Mean (mV)
+     - Sigma (mV)
+     - Range (mV)
+   * - idle ``vout`` minus the replica output
+     - 1.14
+     - 2.54
+     - -3.28 to 6.44
+   * - preamp offset
+     - -0.60
+     - 4.51
+     - -7.73 to 6.05
+   * - later stages, through a preamp gain of 2.95 at balance
+     - 1.80
+     - 2.23
+     - -2.13 to 6.37
+   * - depth at 3 uA today
+     - 6.45
+     - 7.54
+     - -3.92 to 19.67
+   * - depth with ideal output storage
+     - 4.71
+     - 2.23
+     - 0.14 to 8.64
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 28 29
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - A1
+     - Storage removes only the preamp and ``vout``-to-replica parts. The later stages stay,
+       through a preamp gain of 2.95 at balance (5 is a large-signal ratio) and a coupling loss
+       of 0.853, so even ideal storage leaves 4.71 +- 2.23 mV of depth against a 10 mV
+       photoelectron. One sample sits at 0.14 mV and fires on noise, three at 7.1 to 8.6 mV.
+     - fatal
+     - Not built. A preamp gain of at least 8 at balance comes first.
+     - own rows single_low_mismatch and single_low_hold_mismatch
+   * - A2
+     - With reset low at the operating point the stored gates have only the 1 Tohm shunt: in the
+       trial they sat at 73 mV, the second stage was off, ``tpulse`` high and the arm latch set.
+       No .op, .ac or .noise bench can hold the released state, so the stability bench's armed
+       state would be taken with a wrong comparator.
+     - fatal
+     - Not built. A fix in continuous time keeps every bench on a DC operating point.
+     - bench ``stability``
+   * - A3
+     - The jitter bench's balanced copy of the comparator can't hold the working state either, so
+       the preamp noise would read low, as in R4.
+     - serious
+     - Not built, as A2.
+     - bench ``jitter``
+   * - A4
+     - The threshold shunt carries the user current. Its 231 ohm at tt stores 0.69 mV of the
+       5.9 mV depth as zero, and puts a MOS term back into a depth built to track the rppd (R3).
+     - serious
+     - A later proposal switches the preamp's reference gate in series instead.
+     - none, not built
+   * - A5
+     - Inverter delays are tens of ps against a 1 ns reset edge through 500 ohm, so the switches
+       open together. The threshold switch kicks ``threshold`` 61 mV deep while the storage is
+       still partly on (0.3 mV of residue at the input), and ``decide`` may release while the
+       second stage is balanced.
+     - serious
+     - A later proposal sets the release order by an RC delay in the cell.
+     - none, not built
+   * - A6
+     - A photon in the last few ns before release is stored as the zero and blinds the channel,
+       or sticks ``tpulse`` high after a large pulse, until the next reset. About 0.4% of resets
+       at 1 MHz of dark counts (estimate).
+     - serious
+     - A reference that freezes no sample, or a stated loss rate.
+     - none, not built
+   * - A7 to A12
+     - Range-change settling at other corners, leakage at 85 C (0.12 to 0.15 pA a gate, a reset
+       at least once a second), noise frozen at release (about 40% more jitter, estimate), delay
+       and coupling loss, switch drive at 2.97 V, ``tpulse`` held low through reset.
+     - minor
+     - Would be datasheet rules and bench runs for a built auto-zero.
+     - none, not built
+   * - A13
+     - The 3 uA bench threshold gives 5.5 to 6.5 mV of depth against a 10.05 mV photoelectron on
+       the extracted amplifier, 55 to 65% of it rather than half.
+     - minor
+     - Kept at 3 uA, which leaves the larger margin toward a stuck ``tpulse``; the datasheet gives
+       the threshold against depth.
+     - bench ``single_low``
+
+The verdict was not to build the auto-zero. The fix acts at the devices instead: a larger preamp
+pair and a higher preamp gain at balance, with no change of ports.

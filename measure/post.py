@@ -136,11 +136,27 @@ def held_amplitudes(folder, parameters):
     return counts, np.array(amplitudes)
 
 
+def vout_amplitudes(folder, parameters):
+    """Peak of vout below its idle level after each count."""
+    first, slot, count = need(parameters, "tfirst", "tslot", "events")
+    plot = rawfile.single(os.path.join(folder, "linearity.raw"))
+    time, vout = np.real(plot["time"]), np.real(plot["v(vout)"])
+    depths = []
+    for number in range(1, int(count) + 1):
+        photon = first + (number - 1) * slot
+        idle = signals.mean_over(time, vout, photon - 20e-9, photon - 1e-9)
+        depths.append(signals.negative_peak(time, vout, photon, photon + 30e-9, idle)[0])
+    return np.array(depths)
+
+
 def linearity(folder, parameters):
     counts, amplitudes = held_amplitudes(folder, parameters)
     for number, amplitude in zip(counts, amplitudes):
         emit(f"held_{number}pe_mv", amplitude * 1e3)
     emit("linearity_pct", signals.line_deviation_pct(counts, amplitudes))
+
+    # The peak at vout before the stretcher, so a linear amplifier shows the SiPM's part.
+    emit("vout_linearity_pct", signals.line_deviation_pct(counts, vout_amplitudes(folder, parameters)))
 
 
 # POWER

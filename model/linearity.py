@@ -1,0 +1,38 @@
+"""Linearity bench with the fitted model in place of the amplifier, from a finished model run."""
+import os
+import shutil
+import subprocess
+import sys
+
+
+def main(arguments):
+    if len(arguments) != 1:
+        print("usage: python3 model/linearity.py MODEL_RUN_FOLDER", file=sys.stderr)
+        return 2
+    source = os.path.join(arguments[0], "model")
+    if not os.path.isfile(os.path.join(source, "cells.spice")):
+        print(f"{source} holds no model netlist; run the model bench first", file=sys.stderr)
+        return 1
+    root = os.getcwd()
+    folder = os.path.join(arguments[0], "linearity")
+    os.makedirs(folder, exist_ok=True)
+    for name in (".spiceinit", "header.spice", "cells.spice"):
+        shutil.copyfile(os.path.join(source, name), os.path.join(folder, name))
+
+    # The bench's title stays first, and the corner and netlist follow it.
+    with open(os.path.join(root, "bench", "linearity.sp")) as handle:
+        title, body = handle.read().split("\n", 1)
+    with open(os.path.join(folder, "run.sp"), "w") as handle:
+        handle.write(f"{title}, model amplifier\n.include header.spice\n.include cells.spice\n{body}")
+
+    with open(os.path.join(folder, "run.log"), "w") as log:
+        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    if done.returncode != 0:
+        print(f"ngspice failed in {folder} (see run.log)", file=sys.stderr)
+        return 1
+    environment = dict(os.environ, SIGNOFF_DIR=folder)
+    return subprocess.run([sys.executable, "-m", "measure.post", "linearity"], env=environment).returncode
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -64,7 +64,8 @@ In the channel the amplifier `cfa_tia` is simulated from its capacitance-only ex
 | Phase margin, amplifier high / low range (double injection) | at least 45 deg | 61.6 / 63.4 | from 59.2 / 60.1 (ff_cold) | met |
 | Phase margin, stretcher, worse of armed and tracking | at least 45 deg | 59.9 | from 57.0 (ff_cold) | met |
 | Settling after a supply ramp and a range change | at most 5 us | 1.01 | 1.005 to 1.008 | met |
-| Model agreement, spectrum | see the specification | | | not built yet |
+| SPE peak of the model against the transistors, high range | within 10% | 3.05 | 1.87 (ff_cold) to 5.45 (ss_hot) | met |
+| Valley over the second peak of the spectrum, mean of 3 photons (model) | at most 0.5 | 0 | 0 at every corner | met |
 
 The channel's transimpedance reads low by the metal and vias in series with each feedback path, which the capacitance-only extraction leaves out. The drawn amplifier's own configuration (`signoff run signoff/cfa_tia.toml`, SIGNOFF PASS) simulates the rc extraction with the same SiPM and load. It reads 1983 / 246.4 ohm at tt and 1774 to 2226 / 220.5 to 279.4 ohm over the corners (high / low range), with 81.8 MHz of high-range bandwidth at ss_hot. The layout script's own sum of that wiring is 2.24 ohm (low range) and 8.93 ohm (high range) at typical metal. The channel keeps the capacitance-only extraction because the rc netlist makes the channel bench three times slower.
 
@@ -78,6 +79,8 @@ The project's own rows, from the same run:
 
 At the kit's skewed corners sf and fs, `signoff run signoff/skew.toml` meets its three rows (pulses, missed photons, held ratio). `make crossings` runs each block's shortest bench at the crossings of the specification's ranges, and `doc/crossings.md` records them. On the present cells every row is met at every crossing.
 
+The Verilog-A model of the amplifier (`model/cfa_tia.va`) takes its parameters at each corner from closed-loop runs of the extracted amplifier, which the command bench `model` fits with scipy (`model/bench.py`, notes in `doc/notes/model.md`). The fitted model also has rows of its own, bandwidth (83.1 MHz at ss_hot) and peaking, held to the high range's limits. `doc/datasheet.md` gives the pins, the operating rules, the figures per corner and the temperature coefficients.
+
 The plots below come from `make plots`, which runs the three benches at tt and draws them with `measure/plots.py`.
 
 ![Transimpedance in both ranges](doc/plots/transimpedance.png)
@@ -86,22 +89,24 @@ The plots below come from `make plots`, which runs the three benches at tt and d
 
 ![Held peak linearity](doc/plots/linearity.png)
 
+![Photoelectron spectrum on the model](doc/plots/spectrum.png)
+
 ![Layout of cfa_tia](doc/plots/cfa_tia_layout.png)
 
 Rows not met and parts not built yet are listed with their reasons in `signoff/pending`, which CI prints.
 
 ## Getting started
 
-The machine needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with `venv`, and `signoff`, the sign-off command of this workplace. `signoff` is the project's sign-off: it runs the benches at every corner and holds each figure to the specification. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+The machine needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with `venv`, OpenVAF (`openvaf`, which compiles the amplifier model), and `signoff`, the sign-off command of this workplace. `signoff` is the project's sign-off: it runs the benches at every corner and holds each figure to the specification. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
 From a fresh clone, two commands do all set-up:
 
 ```
 make channel    # the whole channel at typical from the bench SiPM, with its figures
-make test       # draws cfa_tia, then pytest and signoff run on every configuration in signoff/
+make test       # draws cfa_tia, compiles the model, then pytest and signoff run on every configuration in signoff/
 ```
 
-Both make a Python environment in `build/venv` (numpy, scipy, pytest, matplotlib) on first use. Each target that simulates draws the amplifier first with `make layout` (KLayout), since every bench simulates its extraction. `make bench BENCH=tia_ac CORNER=ss_hot` runs one bench at one corner, `make plots` redraws the PNG plots in `doc/plots/` from fresh typical runs, and `make crossings` runs the block benches at the crossings (outside CI).
+Both make a Python environment in `build/venv` (numpy, scipy, pytest, matplotlib) on first use. Each target that simulates draws the amplifier first with `make layout` (KLayout), since every bench simulates its extraction. `make bench BENCH=tia_ac CORNER=ss_hot` runs one bench at one corner, `make plots` redraws the PNG plots in `doc/plots/` from fresh typical runs, and `make crossings` runs the block benches at the crossings (outside CI). Outside CI too, `make spectrum-long` draws the spectrum from 100,000 events, `make model-linearity` runs the linearity bench with the model in place of the amplifier, and `make datasheet` makes every run that `doc/datasheet.md` names and redraws its plots.
 
 ## Files
 
@@ -110,7 +115,8 @@ Both make a Python environment in `build/venv` (numpy, scipy, pytest, matplotlib
 | `cells/` | one subcircuit a file, and the top `sipm_channel` |
 | `layout/` | the KLayout script that draws `cfa_tia` and prints its feedback wiring resistance |
 | `bench/` | ngspice decks, the bench SiPM, board pins and loads |
-| `measure/` | Python that reads ngspice raw files and prints the figures the decks can't |
+| `model/` | the Verilog-A amplifier model, the decks of the model bench and its script |
+| `measure/` | Python that reads ngspice raw files and prints the figures the decks can't, the model fit and the spectrum |
 | `signoff/` | `channel.toml` (the specification's rows, with the locked limits in `channel.limits.toml`), `cfa_tia.toml` (the drawn amplifier, kind analog), `skew.toml` (the channel at the kit's sf and fs corners), `crossings/` (outside CI), `pending` |
 | `tests/` | pytest, with decks in `cases/` and planted faults in `faults/` |
-| `doc/` | design review, design notes of each block, plots |
+| `doc/` | datasheet, design review, design notes of each block and of the model, plots |

@@ -1,169 +1,149 @@
 # cfa_tia design notes
 
-The transimpedance amplifier is a current-feedback amplifier. A diamond buffer holds `anode` at `vref`, low-voltage cascode mirrors copy the drain currents of its output pair into `hiz`, cap_cmim at `hiz` sets the bandwidth, and a second diamond drives `vout`. Two rppd paths (2 kohm and 250 ohm) close the loop through transmission gates on the anode side. In the low range a third gate adds 3.3 pF at `hiz`, and while it is open the free plate is held at `vref`. Two 0.49 pF cap_cmim from `anode` to the gates of the input pair (`gn`, `gp`) keep both sides of the diamond conducting through the fast anode jump of a large pulse.
+## Design
 
-The table below is the first cut (before the linearity changes further down). All its figures are from the schematic (hand ngspice runs, full bench SiPM at the input, 150 fF on `vout`, `vref` from 1.35 V through 13.5 kohm and 5 pF, noise integrated from 10 kHz to 10 GHz). `vref` is 1.485 V at the wcs corners and 1.215 V at ff_cold.
+The transimpedance amplifier is a current-feedback amplifier. A diamond buffer holds `anode` at `vref`, low-voltage cascode mirrors copy the drain currents of its output pair into `hiz`, cap_cmim at `hiz` sets the bandwidth against the feedback resistor, and a second diamond drives `vout`. Both feedback paths start at the port `fb`, which `sipm_channel` joins to `vout`, and end on `anode` through a transmission gate. The anode current flows into the inverting input, so a pulse at `vout` goes negative from the idle level.
 
-| Figure | tt | ss_hot | ss_cold | ff_cold |
-|---|---|---|---|---|
-| zt high at 100 kHz (ohm) | 1989 | 2228 | 2187 | 1780 |
-| zt low at 100 kHz (ohm) | 249.5 | 282.5 | 275.6 | 223.2 |
-| -3 dB bandwidth, high / low (MHz) | 117 / 126 | 94 / 89 | 92 / 93 | 147 / 167 |
-| peaking, both ranges (dB) | < 0.02 | < 0.02 | < 0.02 | < 0.02 |
-| phase margin, high / low (deg) | 69 / 69 | 70 / 72 | 71 / 73 | 68 / 66 |
-| SPE peak, high (mV, ns after photon) | 98.4, 1.9 | 92.2, 2.2 | 95.4, 1.9 | 103.8, 1.7 |
-| SPE peak, low (mV, ns after photon) | 11.8, 2.0 | 10.8, 2.2 | 11.3, 2.0 | 12.8, 1.8 |
-| output noise, high range (mV rms) | 0.78 | 0.77 | 0.68 | 0.76 |
-| anode minus vref at idle (mV) | 0.0 | -54 | -13 | +43 |
-| vdd current (mA) | 2.44 | 2.46 | 2.26 | 2.42 |
+| Part | Devices | Size and bias |
+|---|---|---|
+| input buffer | xmn1, xmp1 from `vref`, biased by xmn1b, xmp1b | 20u/0.5u at 240 uA and 28.8u/0.5u at 250 uA, 25 bias units each |
+| input pair | xmn2, xmp2 (well at `anode`) | 80u/0.5u and 160u/0.5u at 650 uA, set the input resistance |
+| gate capacitors | xcgn, xcgp from `anode` to `gn` and `gp` | 0.49 pF cap_cmim each |
+| top mirror | xmt1 to xmt4, 20 instances each | mirror 10u/0.5u and cascode 15u/0.5u an instance, sources on 214 ohm rppd (xrt1, xrt3) with 3 pF to vdd |
+| bottom mirror | xmb1 to xmb4, 20 instances each | 12u/1u an instance, sources on 143 ohm rppd (xrb1, xrb3) with 3 pF to vss |
+| cascode bias | diodes xqtb and xqbb over xrtb and xrbb, two bias units each | 0.15 V and 0.1 V of rppd drop at 20 uA |
+| compensation | xcc at `hiz`, xccl switched in by xsn3 and xsp3 | 0.5 pF, and 4.0 pF more in the low range |
+| output buffer | drivers xmn3, xmp3 on xmn3b, xmp3b, output pair xmn4, xmp4 | 140 and 150 uA (15 bias units each), 88u/0.5u and 260u/0.5u at about 700 uA |
+| high-range path | xrh1 and xrh2 in series, gate xsn1 with xsp1 | rppd w=2u l=7.25u each, gate 60u/0.45u with 45u/0.4u (37 ohm) |
+| low-range path | xrl1 and xrl2 in parallel, gate xsn2 with xsp2 | rppd w=2u l=3.365u each, gate 240u/0.45u with 180u/0.4u (9.2 ohm) |
+| range drivers | xdn0 to xdp3, NOR, NAND, xdn1 to xdp2 | make before break, about 100 ns of overlap from xrdl (100 kohm) and xcdl (1.5 pF) |
+| gate ramps | xrgh1, xrgh2, xrgl1, xrgl2 into xcgh1 to xcgl2 | 40 kohm (high) and 60 kohm (low) into 0.8 pF a line |
 
-The idle offset of the diamond is `vref` + |Vgs,p| - Vgs,n. At the skewed MOS corners (res_typ, cap_typ, 3.3 V, 27 C) it is -60.5 mV at mos_sf and +61.5 mV at mos_fs. The threshold reference must therefore come from a replica of the input stage (xmn1, xmn1b, xmp1, xmp1b, xmn2, xmp2 at the same sizes and bias), not from `vref` alone.
+The bias lines `vbn` and `vbp` are the amplifier's own pair from `bias_mirror` (`vbn_tia`, `vbp_tia`), which the comparator's replica takes as well.
 
-## Current figures
+The idle anode sits at `vref` + |Vgs,p| - Vgs,n. At the skewed MOS corners (res_typ, cap_typ, 3.3 V, 27 C) it is -60.5 mV off at mos_sf and +61.5 mV at mos_fs (schematic, hand ngspice runs), so the comparator's threshold comes from a half-scale replica of xmn1, xmn1b, xmp1, xmp1b, xmn2 and xmp2 (Design review, second review, S1). The replica copies them finger for finger, so these six devices change only together with the comparator.
 
-Figures after the first linearity round, whole channel, hand ngspice runs of the flattened decks (schematic). The degenerated mirrors further down change bandwidth, pulse height and linearity as listed there. The decks were scratch copies of the flattened signoff decks and are not kept.
+Under mismatch the mirror error flows through the 2 kohm resistor and moves idle `vout` off the anode. Every mirror and cascode device is therefore split into 20 instances, because the kit draws one length offset per instance whatever its size, and the mirror sources are degenerated with rppd, so the copy comes mostly from resistor matching. The 3 pF bypass caps keep the degeneration out of the loop above about 250 MHz (top) and 370 MHz (bottom). The cascode gates must sit one degeneration drop further from the rail than a shared cascode line would, so each comes from a local diode over an rppd scaled to the degeneration. The cell has no `vcn` or `vcp` port.
 
-| Figure | tt | ss_hot | ss_cold | ff_cold |
-|---|---|---|---|---|
-| zt high / low (ohm) | 1988 / 249.6 | 2230 / 283.0 | 2186 / 275.6 | 1778 / 223.2 |
-| bw high (MHz) | 150 | 117 | 116 | 183 |
-| peaking high / low (dB) | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0.34 |
-| phase margin high / low (deg) | 67 / 65 | 69 / 69 | 71 / 70 | 66 / 62 |
-| output noise, high range (% of SPE peak) | 1.00 (1.00 mV in 99.8 mV) | | | |
-| linearity 1 to 8 PE, low range, `vout` / `vhold` (%) | 1.90 / 6.08 | | | |
-| channel supply current (mA) | 5.01 | | | |
+The output diamond is sized so that `hiz` idles at `vout` (Vgs of xmn4 matches xmp3, and xmn3 matches xmp4). In the high range the free plate of xccl (`cfree`) is held at `vout` by xsn4 and xsp4, so a range change moves little charge. The range gates sit on the anode side, which stays at `vref`, and their PMOS wells are tied to `anode`. Each gate is sized for zero net channel charge (PMOS 0.75 times the NMOS width). The drivers and the gate ramps are described in the range-change notes.
 
-The channel bench gives pulses 2, hold_high 1.010, hold_low 1.007 and reset_pct 1.12 at tt.
+The feedback rppd are shortened so that ss_hot and ff_cold sit symmetric about 2 kohm and 250 ohm with the drawn wiring counted (see the wiring resistance below).
 
-## Failures and fixes
+### Layout
 
-**Low open-loop transimpedance.** The first loop-gain run (schematic, hand ngspice run at tt, double injection at `vout`) gave only 37.5 dB at 100 kHz in the high range, which is a 1.2% gain error. The NMOS cascode at l=0.5u had an output resistance of 7.7 kohm and the mirror device below it 4.2 kohm. We made the bottom mirror and its cascode 240u/1u, which raised the loop gain to 45 dB (tt) and 42 dB (ss_hot).
-
-**Mirror drains in triode.** The cascodes first ran at three times the current density of the bias units, so the mirror drains sat 0.25 V from the rail while the mirror devices needed 0.3 V. The cascodes now run at the bias-unit density, and the mirror drains sit at 0.34 V (bottom) and 0.37 V (top) at tt.
-
-**Range-gate charge into the anode.** Sizing the gates for equal channel charge from the overdrive alone (PMOS 1.7 times the NMOS width) left -510 fC net per switching edge (gate bench with both ends held at 1.35 V, tt). The PMOS wells are tied to the anode, so the accumulation charge under the PMOS gate also lands there. The gates are now sized for zero net charge (PMOS 0.75 times the NMOS width), which leaves about 2 fC on the anode side and under 20 fC in total.
-
-**Hold level of the low-range capacitor.** With the first output stage, `hiz` idled 39 mV above `vref`. Every change to the high range then pushed 130 fC into the `vref` filter, and the anode sat 14 mV high for about 100 ns (power-up then range-change transient, tt). The output diamond is now sized so that `hiz` idles at `vout` (0.3 mV apart at tt). The output diamond skews opposite to the input diamond, so `hiz` stays within 3 mV of `vref` at sf and ss_cold as well.
-
-**Low-range gain at ss_hot.** With a 13.7 ohm low-range gate the low range read 286.6 ohm at ss_hot (+14.7%), because the gate resistance doubles there (low gate drive at 2.97 V with `vref` at 1.485 V). A 9.2 ohm gate brings it to 282.5 ohm (+13.0%). A wider gate gains little more, because the rppd share grows by the same amount that the gate share shrinks.
-
-**Low-range linearity.** The linearity row failed at 9.29% on `vhold` and 5.93% on the `vout` depths (whole channel, hand ngspice run at tt, schematic). Per photoelectron the `vout` depth fell from 12.32 mV at 1 PE to 11.61 mV at 8 PE. A standalone bench (cell, bench SiPM and 150 fF, 1 and 8 PE fired separately, tt) gave the same ratio of 0.937 and was used for the search below. The SiPM's own share was measured by replacing the cell with a linear CFA macromodel (same 119 ohm input resistance, same 250 ohm feedback, compensation set for the same 1 PE peak). Its 8 PE peak is 0.996 of eight 1 PE peaks, about 0.4% on the line fit. The anode still jumps 148 mV at 8 PE, but the fast charge comes back once the anode settles, so almost none of it is lost before the peak. Nearly all of the error was therefore in the amplifier.
-
-**Output buffer lag.** With the real input stage and a linear output buffer (a 166 ohm source in place of the second diamond) the 1 PE peak rose from 11.8 to 14.7 mV and the 8 PE ratio to 0.982. The second diamond had a static output resistance of 166 ohm, two thirds of the 250 ohm feedback resistor. At the peak its drop over the output current was about 300 ohm at 1 PE and rose by 12% at 8 PE, as the NMOS follower xmn4 gave up current faster than xmp4 took it. The low range peaks about 2 ns after the photon, where the loop gain is near 1, so the loop does not correct this. Doubling both output devices (+0.33 mA) gave 0.960, and doubling the driver currents as well gave no further gain. A wide xmp4 at low overdrive works better: xmn4 88u and xmp4 260u at about 700 uA (+0.38 mA) gave 0.971. The drivers were resized so that `hiz` again idles within 3 mV of `vout`.
-
-**Input pair cut-off.** With a linear output buffer the ratio was still 0.982, and 1.4% of that came from the input diamond. At 8 PE the anode jump turns xmn2 nearly off while xmp2 conducts hard, so the current into the mirrors falls 10% short at the start of the pulse, and more charge goes through the feedback resistor straight to `vout`. Ideal mirrors and an ideal 250 ohm path did not help, and a 1.5 times wider input pair made it worse (0.973). Capacitors from `anode` to `gn` and `gp` let the gates follow a fast jump, so both sides stay on. With 1 pF each the standalone ratio reached 0.980, but the channel then peaked 1.8 dB (high) and 2.2 dB (low) at tt and 3.3 dB at ff_cold, because the bandwidth rose from 144 to 169 MHz. With 0.49 pF caps and the compensation raised to 0.49 pF and 3.3 pF, no range peaks at tt and the worst case is 0.34 dB (low range, ff_cold). The standalone ratio is then 0.979, and the whole channel gives 1.90% on `vout` and 6.08% on `vhold` at tt. The six input devices are unchanged, so the comparator replica still matches at DC.
-
-**Second linearity round, not kept.** A stronger sinking PMOS in the output buffer (xmp4 390u, xmn4 70u, drivers rebalanced) and 0.6 pF gate caps brought the `vout` depths from 1.91% to 1.56% and `vhold` from 4.83% to 4.56% (full linearity deck at tt, schematic, local baseline before each photon). In the whole channel with the stretcher's input filter the high range then peaked 1.025 dB at ff_cold against the 1 dB limit (`signoff run`, schematic), so the cell went back to the first round. The round also showed that about 1% of the 8 PE ratio comes from the comparator switching at the 1 PE peak, through the 0.5 ohm supply lead and the shared bias lines (shortened channel deck: 0.972 as built, 0.981 without the comparator). Decoupling caps on the bias lines changed it by under 0.1%.
-
-**Mirror mismatch at idle.** Over the 16 mismatch samples at tt `vout` idled -40.2 to +29.9 mV off the anode (18.9 mV rms, op of the whole-channel decks, schematic). Turning the kit's mismatch off device by device showed that the mirrors carry all of it, and that the top pair xmt1/xmt3 carries most (sample 6 went from -40.2 to -9.3 mV with only that pair matched). The input devices, the output buffer and the feedback path add nothing. The kit draws the length offset (3 nm, one sigma) once per instance whatever its width or finger count, so a 0.5u mirror device gets a 0.6% current error from its length alone, against about 0.3% from its threshold.
-
-**Split mirrors.** Splitting each mirror and cascode device into 20 instances at the same total size left the AC unchanged (0.56 / 0.75 dB peaking at ff_cold) and gave 10.1 mV rms and 24.5 mV worst case. The threshold part is then left, and doubling the mirror lengths to cut it raised the peaking at ff_cold to 4.1 dB through the lower mirror pole (3.2 dB with the top pair alone). Note that changing the instance count reshuffles the seeded draws of the whole channel, so a sample number names a different set of devices before and after.
-
-**Degenerated mirrors.** The mirror sources now sit on rppd (214 ohm top, 143 ohm bottom, 0.14 and 0.09 V at tt), with a 3 pF cap_cmim from each source to its rail. The cascode gates move by the same drop, so each comes from a local diode (xqtb, xqbb) fed by two bias units through an rppd scaled to the degeneration. This gave 5.2 mV rms and 9.4 mV worst case over the 16 samples, a factor of 3.6 in rms and 4.3 in the worst case. Without the bypass caps the peaking at ff_cold rose to 1.3 / 1.5 dB, and 9.6 pF caps brought it only to 0.78 / 1.03 dB. We raised xcc to 0.6 pF and xccl to 4.0 pF instead, which gives 0.47 / 0.48 dB at ff_cold at the cost of bandwidth (123 MHz at tt, 99 MHz at ss_cold) and about 14% of the high-range pulse height at tt. At ss_cold xmn2 keeps 90 mV above its saturation voltage (280 mV before), because `dn` moves down by the top drop.
-
-The degenerated cell gave the figures below (whole channel, hand ngspice runs of the flattened decks, schematic, figures from `measure.post`). Every one of the 16 mismatch samples counts 2 pulses.
-
-| Figure | tt | ss_hot | ss_cold | ff_cold |
-|---|---|---|---|---|
-| zt high / low (ohm) | 1993 / 249.7 | | 2189 / 275.5 | 1782 / 223.3 |
-| bw high (MHz) | 123 | | 99 | 150 |
-| peaking high / low (dB) | 0.19 / 0.05 | | 0 / 0 | 0.47 / 0.48 |
-| pulses | 2 | 2 | 2 | 2 |
-| hold_high / hold_low | 0.911 / 0.902 | 0.882 / 0.859 | 0.956 / 0.955 | 0.930 / 0.928 |
-| reset_pct | 1.07 | 0.26 | 0.89 | 1.23 |
-| high-range `vout` pulse (mV) | 83.2 | 73.6 | 76.9 | 90.2 |
-
-At tt the linearity row reads 2.21% (1.35% with the split mirrors alone) and noise 0.96% of an 83.1 mV SPE peak. The mean supply current over the 16 samples rose from 5.187 to 5.199 mA.
-
-The offsets over the 16 samples were -40.2 to +29.9 mV before and -9.4 to +8.0 mV after (op at tt, whole-channel decks, schematic). Changing the instance count reshuffles the seeded draws, so only the spread compares like with like. The shared `vcn` and `vcp` ports are no longer used inside the cell.
-
-## Layout
-
-The cell is drawn by `layout/cfa_tia.py` (`make layout`) from the kit's PCells and writes `build/gds/cfa_tia.gds` and `doc/plots/cfa_tia_layout.png`. Device sizes sit in one table at the top of the script, and the schematic must carry the same total w, l and ng.
+`layout/cfa_tia.py` (`make layout`) draws the cell from the kit's PCells and writes `build/gds/cfa_tia.gds` and `doc/plots/cfa_tia_layout.png`. The device sizes sit in one table at the top of the script, and the schematic must carry the same total w, l and ng. The cell is 303 by 394 um, mostly cap_cmim and the folded driver rppd.
 
 ![cfa_tia layout](../plots/cfa_tia_layout.png)
 
-The transistors are placed in rows on the left, the rppd and cap_cmim of the mirrors, bias, compensation and range drivers in a column on the right, and a channel of vertical Metal3 trunks (one per net) runs between them. In a transistor row every strip takes a Via1 wherever a Metal2 track of its own net crosses it, and each gate strap drops to a Metal2 level below or above the row. The drivers' small devices and the rppd and cap heads rise instead to one level per net. NMOS rows carry a ptap strip above, and each PMOS well its own ntap strip. The script checks the finger count of every device against the table and that no two nets come closer than the metal spacing, and prints the wiring resistance of both feedback paths.
+The transistors are placed in rows on the left, the rppd and cap_cmim of the mirrors, bias, compensation and range drivers in a column on the right, and a channel of vertical Metal3 trunks (one per net) runs between them. In a transistor row every strip takes a Via1 wherever a Metal2 track of its own net crosses it, and each gate strap drops to a Metal2 level below or above the row. The drivers' small devices and the rppd and cap heads rise to one level per net. NMOS rows carry a ptap strip above, and each PMOS well its own ntap strip. The script checks the finger count of every device against the table and that no two nets come closer than the metal spacing, and prints the wiring resistance of both feedback paths.
 
 - The mirror halves alternate instance by instance (xmt1/xmt3, xmt2/xmt4, xmb1/xmb3, xmb2/xmb4, 40 single fingers in each row). The NMOS diamond halves interleave as xmn2 2, xmn1 1, xmn2 4, and so on. xmp1 sits in its own well between two halves of xmp2, because the two PMOS wells are on different nets.
-- The rows that carry `hiz` (mirror outputs, output buffer, compensation switches) are stacked together with xcc level with them, and the `hiz` trunk sits between the `vss` and `vdd` trunks.
+- The rows that carry `hiz` (mirror outputs, output buffer, compensation switches) are stacked together with xcc level with them. The `hiz` trunk sits just right of the `vdd` trunk, and `vref` runs between the `vss` and `vdd` trunks.
 - The feedback rppd sit side by side in a row between the NMOS and PMOS range gates. `fl`, `fb`, `fh` and `anode` are the trunks nearest the rows, 4 to 8 um wide.
 - The `vout` and `fb` pins are labelled side by side on their trunks at the height of the feedback row, so the level above joins them with a 5 um strap.
 - The long rppd of the range drivers (xrdl 387 um, xrgh 155 um, xrgl 232 um) are drawn as 9 or 5 equal segments in series, which LVS merges.
+- Every port trunk extends 1 um on either side of its label, and wells of different nets in one row are 4 um apart.
 
-The schematic keeps the split mirrors (20 instances of one finger each). The range gates, the compensation switches, the output devices and the output-stage bias devices have fewer and wider fingers (at most 15 um, so every active stays within 20 um of a tap). The input buffer and its bias devices keep their unit fingers, because the comparator's replica copies them finger for finger.
+The range gates, the compensation switches, the output devices and the output-stage bias devices have few wide fingers (at most 15 um, so every active stays within 20 um of a tap). The input buffer and its bias devices keep their unit fingers for the replica. The capacitance-only extraction holds 380 MOS devices (one per finger) and 744 wiring capacitors (netlist of the `tia_ac` run below).
 
-| Device | ng before | ng drawn |
-|---|---|---|
-| xmt1 to xmt4, xmb1 to xmb4 (each instance) | 2 or 3 | 1 |
-| xsn1, xsp1 / xsn2, xsp2 | 12, 9 / 48, 36 | 4, 3 / 16, 12 |
-| xsn3, xsp3 | 12, 9 | 4, 3 |
-| xmn3, xmp3 / xmn4, xmp4 | 4, 4 / 16, 40 | 2, 2 / 8, 20 |
-| xmn3b, xmp3b | 15, 15 | 4, 10 |
-
-The extraction holds 380 MOS devices (one per finger), against about 700 for the cell as it stood, and 739 wiring capacitors. The channel bench at tt took 117 s on the extraction and 65 s on the schematic, run side by side (`signoff sim signoff/channel.toml channel --corner tt --samples 0`, with and without `--schematic`, on a copy of the committed project with this cell and `fb` joined to `vout`, one ngspice thread each, the machine shared with other runs). An earlier extraction run of the same bench took 101 s.
-
-### Wiring resistance
-
-The extraction carries no resistance, so the script sums the metal and cuts in series with each path from the kit's sheet and cut resistances: the strap of the level above, the `fb` trunk, the heads of the rppd, the levels and trunks to the gates and the gates' own strips. The rppd heads and the gate channels are in their models.
+The extraction carries no wire resistance, so the script sums the metal and cuts in series with each path from the kit's sheet and cut resistances: the strap of the level above, the `fb` trunk, the rppd heads, the levels and trunks to the gates and the gates' own strips. Most of it sits in the Via1 and Via2 arrays at the 2 um rppd heads and in the strips of the gates (9 ohm a cut at typical). The typical value is counted in the centring of the rppd.
 
 | Path | Typical metal (ohm) | High-end metal (ohm) |
 |---|---|---|
 | low range (250 ohm) | 2.24 | 3.48 |
 | high range (2 kohm) | 8.93 | 14.76 |
 
-The low-range figure is well above the 0.25 ohm aimed at. Most of it sits in the Via1 and Via2 arrays at the 2 um rppd heads and in the strips of the gates (9 ohm per cut at typical). We count the typical value in the gain and shortened the rppd to centre the corners with it included (below).
+## Current figures
 
-The amplifier's own configuration simulates Magic's rc extraction (`parasitics = "rc"`, 3760 wiring resistors), so its sign-off carries this wiring. It reads 1983.1 / 246.4 ohm at tt, 2226.3 / 279.4 ohm at ss_hot, 2181.5 / 272.5 ohm at ss_cold and 1774.3 / 220.5 ohm at ff_cold, with 108.8, 81.8, 85.6 and 132.3 MHz of high-range bandwidth (`signoff run signoff/cfa_tia.toml`, `amplifier_ac`, rc extraction). That is within 1 ohm of the capacitance-only extraction plus the script's sums. The channel benches keep the capacitance-only extraction, because the rc netlist made the channel bench take 418 s against 140 s at tt (run side by side on a copy with `parasitics = "rc"` for the channel). In that run the high-range photoelectron at `vout` fell from 78.0 to 75.6 mV and the held ratio rose from 0.846 to 0.859.
+The channel benches simulate the capacitance-only extraction of the drawn cell with the other four blocks as schematics. The figures below are from `signoff sim signoff/channel.toml tia_ac --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 1 --out build/notes/tia_ac` on the present cells (bench SiPM of 400 cells at the anode, comparator and stretcher on `vout`). They equal those of the CI run in the README's Results.
 
-### Centring
+| tia_ac, extracted (capacitance only), in the channel | tt | ss_hot | ss_cold | ff_cold | Limit |
+|---|---|---|---|---|---|
+| zt high (ohm) | 1975.2 | 2218.9 | 2173.6 | 1765.7 | 1700 to 2300 |
+| zt low (ohm) | 244.08 | 277.22 | 270.46 | 218.16 | 212.5 to 287.5 |
+| -3 dB bandwidth, high (MHz) | 112.1 | 85.9 | 87.6 | 136.7 | at least 80 (stretch 150) |
+| peaking high / low (dB) | 0.07 / 0.00 | 0.02 / 0.00 | 0.01 / 0.00 | 0.19 / 0.35 | at most 1 |
 
-The figures below come from the extracted amplifier in the channel (`signoff sim signoff/channel.toml tia_ac --corner C --samples 0`, and `amplifier_ac` of `signoff/cfa_tia.toml` for ss_cold). The rppd are xrh1 and xrh2 at l = 7.25 um (was 7.325) and xrl1 and xrl2 at l = 3.365 um (was 3.455). The transimpedance with wiring adds the typical wiring resistance.
+The amplifier's own configuration simulates Magic's rc extraction, which puts the feedback wiring into the transimpedance (`signoff run signoff/cfa_tia.toml`, bench `amplifier_ac`, SIGNOFF PASS, report in `build/signoff/cfa_tia`). Its deck loads `vout` as the channel does but has no ADC follower.
 
-| Figure | tt | ss_hot | ss_cold | ff_cold |
+| amplifier_ac, extracted (rc) | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| zt high, extracted (ohm) | 1974.7 | 2217.9 | 2172.7 | 1765.3 |
-| zt high with wiring (ohm) | 1983.6 | 2226.8 (+11.3%) | 2181.7 | 1774.2 (-11.3%) |
-| zt low, extracted (ohm) | 244.0 | 277.1 | 270.4 | 218.1 |
-| zt low with wiring (ohm) | 246.2 | 279.3 (+11.7%) | 272.6 | 220.4 (-11.8%) |
-| bw high (MHz) | 124.3 | 94.2 | 98.7 | 151.7 |
-| peaking high / low (dB) | 0.01 / 0.08 | 0.04 / 0 | 0 / 0 | 0.18 / 0.48 |
+| zt high (ohm) | 1983.1 | 2226.3 (+11.3%) | 2181.5 | 1774.2 (-11.3%) |
+| zt low (ohm) | 246.37 | 279.44 (+11.8%) | 272.53 | 220.46 (-11.8%) |
+| -3 dB bandwidth high / low (MHz) | 109.1 / 109.3 | 82.0 / 70.5 | 85.9 / 76.7 | 132.7 / 140.3 |
+| peaking high / low (dB) | 0.15 / 0.00 | 0.09 / 0.00 | 0.04 / 0.00 | 0.37 / 0.05 |
 
-With high-end metal at ss_hot the low range reads 280.6 ohm (+12.2%).
+That is within 1 ohm of the capacitance-only figures plus the script's sums. Every corner of this run reached its operating point by dynamic gmin stepping, none through the transient fallback. With high-end metal at ss_hot the low range would read about 280.6 ohm (+12.2%, capacitance-only extraction plus the high-end sum).
 
-With the bias lines split per block and the comparator and stretcher as they stand now (`signoff run signoff/cfa_tia.toml`, `amplifier_ac`, extracted), the high-range bandwidth reads 119.4, 89.8, 92.9 and 146.5 MHz at tt, ss_hot, ss_cold and ff_cold, the transimpedance stays within 1.1 ohm of the table and peaking stays under 0.4 dB.
+The loops of the amplifier were taken by double injection between `vout` and `fb` (`signoff sim signoff/channel.toml stability --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 1 --out build/notes/stability`, extracted). Every operating point came by Newton, except the two low-range runs at ff_cold, which needed dynamic gmin stepping.
 
-### Failures and fixes in the layout
+| stability, extracted (capacitance only) | tt | ss_hot | ss_cold | ff_cold | Limit |
+|---|---|---|---|---|---|
+| phase margin high / low (deg) | 61.6 / 63.4 | 63.1 / 68.3 | 65.2 / 68.4 | 59.2 / 60.1 | at least 45 |
+| crossover high / low (MHz) | 56.9 / 53.6 | 45.5 / 40.9 | 48.4 / 45.3 | 68.0 / 65.6 | |
+| gain margin high / low (dB) | 12.4 / 13.6 | 13.7 / 16.7 | 14.4 / 16.4 | 11.6 / 12.1 | |
 
-**Bandwidth of the first extraction.** The first drawn cell gave 88.8 MHz at tt and 68.6 MHz at ss_hot (`signoff run signoff/cfa_tia.toml`, `amplifier_ac`), against 117 MHz at tt for the same bench on the schematic. The extraction put 296 fF of wiring on `hiz`, 33 fF of it to `anode`, because the two mirrors sat at the bottom and the top of the row stack and the `hiz` and `anode` trunks ran side by side over the whole cell. We stacked the `hiz` rows together, moved the compensation switches next to the output buffer, put `hiz` between the supply trunks and gave it one track per mirror row. That left 166 fF on `hiz` and 9 fF to `anode`, and 112.8 / 85.1 MHz. xcc then went from 0.6 to 0.5 pF, which restores the schematic's 124 / 94 MHz and its peaking (0.48 dB at ff_cold, low range).
+The rows below depend on the amplifier together with the other blocks. They come from the CI run of `signoff run signoff/channel.toml` in the README's Results (extracted amplifier, capacitance only), which gives tt and the extreme corner. That run predates the present rework of the comparator.
 
-**Wiring resistance.** The first estimate was 4.12 ohm in the low range and 12.0 ohm in the high range, mostly through 3 um trunks and 1.6 um levels. Trunks of 6 to 8 um, 3 um levels at the rppd heads and ten 1 um tracks across each range gate brought it to 2.24 and 8.93 ohm. Going below 0.25 ohm needs the gates and rppd joined in Metal1 without cuts, which this row scheme does not draw.
+| Channel row, extracted amplifier | tt | Over the corners or samples | Limit |
+|---|---|---|---|
+| output noise over the SPE peak, high range (.noise estimate, %) | 0.98 | up to 1.11 (ss_hot) | at most 3 |
+| jitter sigma at half a photoelectron (.noise estimate, ps) | 18.1 | 14.0 (ff_cold) to 24.4 (ss_hot) | at most 50 |
+| zt high / low under mismatch, 16 samples (ohm) | | 1966 to 1990 / 243.5 to 248.0 | as the corners |
+| power, high / low range, whole channel (mW) | 17.40 / 17.42 | tt only | at most 18 |
+| high-range photoelectron at `vout` (mV) | 78.5 | 70.3 (ss_hot) to 84.1 (ff_cold) | |
 
-**`vref` beside a range gate line.** The `vref` trunk ran 2.7 um from the `low_off` trunk over 90 um, with 1.32 fF between them, and the gate line's full-supply ramp pulled about 5 fC out of `vref` at every range change. That moved `vref` by 0.31 mV at ff_cold (bench `bias_kick`, extracted). `vref` now runs between the `vss` and `vdd` trunks and `hiz` just right of `vdd`, which leaves 0.087 fF and 0.0074 to 0.0195 mV over the corners.
+The last row is from the range-change bench (`signoff sim signoff/channel.toml range_change --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 1 --out build/notes/range_change`), one photoelectron after the change to the high range.
 
-**Port labels off their metal.** LVS first found `vbn` and `vbp` without their gates. Their trunks reached only one 0.29 um track, and the label sat 0.4 um below the top of that track, off the Metal3. Every port trunk now extends 1 um on either side of its label.
+Over the 16 mismatch samples `vout` idles -9.4 to +8.0 mV off the anode (5.2 mV rms, operating point of the whole-channel decks at tt, schematic of the amplifier before it was drawn).
 
-**nBuLay between well taps.** DRC gave NBL.c (3.2 um of PWell between nBuLay of different nets), because the ntap1 PCell draws nBuLay and the taps of neighbouring wells were 2.9 um apart. Wells of different nets in one row are now 4 um apart.
+## Failures and fixes
 
-**Range driver replaced while drawing.** The make-before-break driver (16 small MOS, five long rppd and five cap_cmim, see the range-change notes) replaced xdn0 to xdp2 during this work, and LVS failed until it was drawn too. Its devices are now in the tables, its MOS in two rows whose strips rise to one level per net, and its rppd folded into segments.
+The first cut (schematic, hand ngspice runs with the full bench SiPM, 150 fF on `vout` and `vref` from 1.35 V through 13.5 kohm and 5 pF) read 1989 and 249.5 ohm, 117 MHz and 69 degrees at tt and drew 2.44 mA. Each entry below gives what failed, why, what changed and the run that showed it.
 
-**A mismatched layout still simulates.** With the planted fault `signoff extract` reports the mismatch and writes no netlist, but a bench run extracts the patched layout anyway and reads zt_high = 1007 ohm at tt, so the fault is caught by the row and not by LVS.
+### Schematic
+
+- **Low open-loop transimpedance.** The loop gain was only 37.5 dB at 100 kHz in the high range, a 1.2% gain error (schematic, hand ngspice run at tt, double injection at `vout`). The NMOS cascode at l=0.5u had an output resistance of 7.7 kohm and the mirror device below it 4.2 kohm. The bottom mirror and its cascode became 240u/1u, which gave 45 dB at tt and 42 dB at ss_hot.
+- **Mirror drains in triode.** The cascodes ran at three times the current density of the bias units, so the mirror drains sat 0.25 V from the rail where the mirror devices needed 0.3 V (schematic, tt). The cascodes now run at the bias-unit density, and the drains sit at 0.34 V (bottom) and 0.37 V (top).
+- **Range-gate charge into the anode.** Gates sized for equal channel charge from the overdrive alone (PMOS 1.7 times the NMOS width) left -510 fC per switching edge (gate bench with both ends at 1.35 V, tt, schematic). The PMOS wells are tied to the anode, so the accumulation charge under the PMOS gate lands there too. Sized for zero net charge (PMOS 0.75 times the NMOS width), the gates leave about 2 fC on the anode side and under 20 fC in total.
+- **`hiz` idling off `vout`.** With the first output stage `hiz` idled 39 mV above `vref`, so each change to the high range pushed 130 fC into the `vref` filter and the anode sat 14 mV high for about 100 ns (power-up then range change, tt, schematic). The output diamond was sized so that `hiz` idles at `vout` (0.3 mV apart at tt). It skews opposite to the input diamond, which kept `hiz` within 3 mV of `vref` at sf and ss_cold as well.
+- **Low-range gain at ss_hot.** A 13.7 ohm low-range gate gave 286.6 ohm at ss_hot (+14.7%), because the gate resistance doubles at 2.97 V with `vref` at 1.485 V (schematic, hand run). The 9.2 ohm gate of xsn2 and xsp2 gave 282.5 ohm. A wider gate gains little, because the rppd share grows as the gate share shrinks.
+- **Low-range compression in the amplifier.** The linearity row failed at 9.29% on `vhold` and 5.93% on the `vout` depths (whole channel, hand ngspice run at tt, schematic), and the `vout` depth per photoelectron fell from 12.32 mV at 1 PE to 11.61 mV at 8 PE. A standalone bench (cell, bench SiPM and 150 fF, 1 and 8 PE fired apart, tt) gave the same 8 PE ratio of 0.937. With a linear CFA macromodel of the same input resistance, feedback and 1 PE peak, the SiPM's own share was 0.4% on the line fit, so nearly all of the error was in the amplifier.
+- **Output buffer lag.** The second diamond had 166 ohm of static output resistance, and at the peak its drop over the output current rose by 12% at 8 PE as xmn4 gave up current faster than xmp4 took it. The low range peaks about 2 ns after the photon, where the loop gain is near 1, so the loop did not correct it (standalone bench, ratio 0.982 with a linear 166 ohm source in its place). A wide xmp4 at low overdrive (xmn4 88u, xmp4 260u, about 700 uA, +0.38 mA) gave 0.971, and the drivers were resized so that `hiz` again idles within 3 mV of `vout`. Doubling both output devices gave 0.960.
+- **Input pair cut-off.** At 8 PE the anode jump turned xmn2 nearly off while xmp2 conducted hard, so the current into the mirrors fell 10% short at the start of the pulse (standalone bench). A 1.5 times wider pair made it worse (0.973). Capacitors from `anode` to `gn` and `gp` let the gates follow a fast jump. With 1 pF each the channel peaked 1.8 dB (high) and 2.2 dB (low) at tt, so the caps became 0.49 pF with the compensation raised to match. The standalone ratio was 0.979, and the whole channel gave 1.90% on `vout` and 6.08% on `vhold` at tt (hand runs, schematic).
+- **Second linearity round, not kept.** xmp4 390u, xmn4 70u and 0.6 pF gate caps brought the `vout` depths from 1.91% to 1.56% (linearity deck at tt, schematic), but with the stretcher's input filter the high range peaked 1.025 dB at ff_cold (`signoff run`, schematic), so the cell went back. The round also showed that about 1% of the 8 PE ratio came from the comparator switching at the 1 PE peak through the 0.5 ohm supply lead and the then shared bias lines.
+- **Mirror mismatch at idle.** Over the 16 mismatch samples at tt `vout` idled -40.2 to +29.9 mV off the anode (18.9 mV rms, operating point of the whole-channel decks, schematic), and one sample counted 3 pulses (whole-channel notes). Turning the kit's mismatch off device by device showed that the mirrors carry all of it, mostly the top pair xmt1/xmt3. The kit draws the length offset (3 nm, one sigma) once per instance whatever its width, which gives a 0.5u device 0.6% of current error. Splitting each mirror and cascode device into 20 instances gave 10.1 mV rms and 24.5 mV worst case. Doubling the mirror lengths instead raised the peaking at ff_cold to 4.1 dB through the lower mirror pole. Degenerating the sources with rppd and the local cascode diodes gave 5.2 mV rms and 9.4 mV worst case. Without the 3 pF bypass caps the peaking at ff_cold rose to 1.3 / 1.5 dB, and xcc went to 0.6 pF and xccl to 4.0 pF, which gave 0.47 / 0.48 dB at ff_cold at the cost of bandwidth (123 MHz at tt) and about 14% of the high-range pulse (hand runs of the flattened decks, schematic). xmn2 then keeps 90 mV above its saturation voltage at ss_cold (280 mV before), because `dn` moves down by the top drop. Changing the instance count reshuffles the seeded draws of the whole channel, so only the spread compares before and after.
+- **Compensation plate held at `vref`.** While switched out the free plate of xccl was held at `vref`, and its charge went into the reference filter at every range change (range-change notes). It is now held at `vout`.
+
+### Layout
+
+- **Bandwidth of the first extraction.** The first drawn cell gave 88.8 MHz at tt and 68.6 MHz at ss_hot (`signoff run signoff/cfa_tia.toml`) against 117 MHz on the schematic at tt. The extraction put 296 fF of wiring on `hiz`, 33 fF of it to `anode`, because the two mirrors sat at the bottom and the top of the row stack. Stacking the `hiz` rows, moving the compensation switches next to the output buffer and running `hiz` between the supply trunks left 166 fF and 9 fF, and 112.8 / 85.1 MHz. xcc then went from 0.6 to 0.5 pF, which restored the schematic's bandwidth and its peaking (0.48 dB at ff_cold, low range).
+- **Too many extracted devices.** One device per drawn finger would have made the channel bench about three times slower (Design review, work plan review, D3). The range gates, compensation switches, output devices and output-stage bias devices got fewer, wider fingers, and the mirrors one finger an instance, which gave 380 devices against about 700. The channel bench at tt then took 117 s on the extraction and 65 s on the schematic (`signoff sim signoff/channel.toml channel --corner tt --samples 0`, with and without `--schematic`, run side by side on a shared machine).
+
+  | Device | ng before | ng drawn |
+  |---|---|---|
+  | xmt1 to xmt4, xmb1 to xmb4 (each instance) | 2 or 3 | 1 |
+  | xsn1, xsp1 / xsn2, xsp2 | 12, 9 / 48, 36 | 4, 3 / 16, 12 |
+  | xsn3, xsp3 | 12, 9 | 4, 3 |
+  | xmn3, xmp3 / xmn4, xmp4 | 4, 4 / 16, 40 | 2, 2 / 8, 20 |
+  | xmn3b, xmp3b | 15, 15 | 4, 10 |
+
+- **Wiring resistance.** The first estimate of the layout script was 4.12 ohm (low range) and 12.0 ohm (high range), mostly through 3 um trunks and 1.6 um levels. Trunks of 6 to 8 um, 3 um levels at the rppd heads and ten 1 um tracks across each range gate brought it to 2.24 and 8.93 ohm. Going below the 0.25 ohm aimed at needs the gates and rppd joined in Metal1 without cuts, which this row scheme does not draw.
+- **Gain off centre.** The low range read +13.2% at ss_hot and -10.7% at ff_cold (Design review, first landing, C7). xrh1 and xrh2 went from l = 7.325 to 7.25 um and xrl1 and xrl2 from 3.455 to 3.365 um, which put the corners at +11.7% and -11.8% (low) and +11.3% and -11.3% (high) with the typical wiring added (`signoff sim signoff/channel.toml tia_ac --corner C --samples 0`, extracted, and the rc run above).
+- **`vref` beside a range gate line.** The `vref` trunk ran 2.7 um from the `low_off` trunk over 90 um, with 1.32 fF between them, and the gate line's full-supply ramp pulled about 5 fC out of `vref` at every range change, 0.31 mV at ff_cold (bench `bias_kick`, extracted). `vref` now runs between the `vss` and `vdd` trunks, which leaves 0.087 fF and 0.0074 to 0.0195 mV over the corners (whole-channel notes).
+- **Port labels off their metal.** LVS first found `vbn` and `vbp` without their gates, because each trunk reached only one 0.29 um track and the label sat 0.4 um below its top. Every port trunk now extends 1 um on either side of its label.
+- **nBuLay between well taps.** DRC gave NBL.c (3.2 um of PWell between nBuLay of different nets), because the ntap1 PCell draws nBuLay and the taps of neighbouring wells were 2.9 um apart. Wells of different nets in one row are now 4 um apart.
+- **Range driver replaced while drawing.** The make-before-break driver (16 small MOS, five long rppd and five cap_cmim) replaced xdn0 to xdp2 during the drawing, and LVS failed until it was drawn too. Its MOS sit in two rows whose strips rise to one level per net, and its rppd are folded into segments.
+- **A mismatched layout still simulates.** With the planted fault `signoff extract` reports the mismatch and writes no netlist, but a bench run extracts the patched layout anyway and reads zt_high = 1007 ohm at tt. The fault is therefore caught by the row and not by LVS.
 
 ## Open points
 
-- The idle offset between `hiz` and `vout` is a few mV at tt but about +57 mV at ss_hot and -39 mV at ff_cold, so the low-range plate held at `vref` moves some charge on a range change there.
-- The degenerated mirrors cost pulse height: the high-range single photoelectron is about 83 mV at tt instead of about 97 mV, because the bandwidth fell from about 150 to 123 MHz. At ss_cold xmn2 keeps only 90 mV above its saturation voltage.
-- A range change still gives a short glitch at `vout` while neither gate conducts fully: -162 mV for about 3 ns when going to the high range at tt. `vout` is back within 2 mV after 22 ns at tt and 99 ns at ss_cold.
-- The `vout` depths fit within 1.9% at tt. With the stretcher's input filter and wider input pair the channel meets the linearity row (1.33%, `signoff run` at tt), but partly because the held/vout ratio now bends the other way, so the row will move with either block.
-- The range-change glitch has not been rechecked at the other corners since the output buffer was resized.
-- Large pulses beyond 8 PE in the low range and beyond 2 PE in the high range have not been rerun since the linearity changes.
-- With a 200 uA standing input current (`vout` 0.4 V below idle) the high range keeps its gain (1965 ohm at tt, 2169 ohm at ss_cold), but its bandwidth drops to 45 MHz (tt) and 37 MHz (ss_cold), because the current sink of xmn3 leaves saturation.
-- The PMOS wells of xmp2, the range gates and xmp4 are tied to their sources. Their well capacitance to the substrate is not in the schematic and comes only from the extraction.
-- Noise was checked against 4kTR for one rppd path and one gate. No per-device noise breakdown has been made yet.
-- The channel benches run the capacitance-only extraction, so their transimpedance reads low by the wiring (2.3 and 7.9 ohm at tt) and their bandwidth about 3 MHz high.
-- High-range peaking reaches 0.54 dB at ss MOS, bcs passives and 85 C, where the SiPM's 5.3 pF at the anode against the input diamond's output resistance lowers the second pole. The schematic without wire loads reads 1.10 dB there, so the compensation is judged on the extraction only (Crossings, high-range peaking at hot crossings).
-- The mirror and diamond rows have no dummy devices at their ends yet.
-- The cell is 303 by 394 um, mostly cap_cmim and the folded driver rppd, and the passive column is taller than the transistor rows.
-- The extracted channel bench takes about twice the schematic's time. The 50 unit fingers of xmn1b and xmp1b could be widened if the comparator replica follows.
-- The low-range single photoelectron under mismatch (pending, design review S4) gives one pulse in 4 of 16 samples on the extraction and in 7 of 16 on the schematic (`signoff sim signoff/channel.toml single_low --corner tt --samples 16`, with and without `--schematic`, same seeds). The extraction has one instance per finger, so its draws are not those of the schematic. Its low-range pulse is also about 3% smaller (9.7 to 10.3 mV against 10.1 to 10.6 mV).
-- The `amplifier_ac` bench, like several channel benches, reaches its operating point only through the transient fallback, on the schematic as well as on the extraction (design review C6).
+- The degenerated mirrors cost pulse height. The high-range photoelectron is 78.5 mV at tt on the extraction (table above), against about 97 mV before the degeneration (schematic), and xmn2 keeps only 90 mV above its saturation voltage at ss_cold (schematic, hand run).
+- Earlier hand runs (schematic) put `hiz` about +57 mV off `vout` at ss_hot and -39 mV at ff_cold, which xccl carries into a range change. This was not rechecked after the output buffer was resized. The range-change bench covers its effect on `vout` at the four corners.
+- With a 200 uA standing input current (`vout` 0.4 V below idle) the high range keeps its gain (1965 ohm at tt, 2169 ohm at ss_cold) but its bandwidth drops to 45 MHz (tt) and 37 MHz (ss_cold), because the current sink of xmn3 leaves saturation (schematic, hand runs).
+- Noise was checked against 4kTR for one rppd path and one gate. No per-device noise breakdown has been made.
+- The channel benches run the capacitance-only extraction, so their transimpedance reads low by the wiring (7.9 and 2.3 ohm at tt against the rc run) and their bandwidth about 3 MHz high.
+- High-range peaking reaches 0.54 dB at ss MOS, bcs passives and 85 C, where the SiPM's 5.3 pF at the anode against the input diamond's output resistance lowers the second pole. The schematic without wire loads reads 1.10 dB there, so the compensation is judged on the extraction only (Crossings, high-range peaking at hot crossings with bcs passives).
+- The mirror and diamond rows have no dummy devices at their ends.
+- The passive column is taller than the transistor rows. The 25 unit fingers each of xmn1b and xmp1b could be widened if the comparator's replica follows.
+- Under mismatch 10 of 16 samples miss one low-range photoelectron at the 3 uA threshold (CI run in the README's Results). The fix belongs to the comparator (Design review, second review, S4, and the comparator auto-zero review).
