@@ -94,7 +94,7 @@ datasheet: setup layout model $(MODEL_RUN)/steps/spe_1.raw
 	      --out $(DATASHEET_OUT)/$${bench}_$$process || exit 1; \
 	  done; \
 	done
-	signoff sim signoff/channel.toml power --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 2 --out $(DATASHEET_OUT)/power
+	signoff sim bench/datasheet.toml datasheet_power --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 2 --out $(DATASHEET_OUT)/power
 	for bench in channel linearity jitter; do \
 	  signoff sim signoff/channel.toml $$bench --corner tt --samples 0 --out $(DATASHEET_OUT)/$${bench}_tt || exit 1; \
 	done

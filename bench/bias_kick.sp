@@ -15,8 +15,10 @@ Vrange range 0 pwl(0 {vdd} {trange} {vdd} {trange + 1n} 0)
 Vreset reset_drive 0 pwl(0 {vdd} 100n {vdd} 101n 0 2550n 0 2551n {vdd} 2600n {vdd} 2601n 0
 + {trange} 0 {trange + 1n} {vdd} {trange + 200n} {vdd} {trange + 201n} 0)
 
-xhigh_1 cathode anode sipm_fire n=1 tphoton=500n
-xhigh_8 cathode anode sipm_fire n=8 tphoton=3000n
+* The post reads the breakdown of the fired cells for the charge of a pulse.
+.param vbd=24
+xhigh_1 cathode anode sipm_fire n=1 tphoton=500n vbd={vbd}
+xhigh_8 cathode anode sipm_fire n=8 tphoton=3000n vbd={vbd}
 xquiet cathode anode sipm_quiet n=391
 Iac 0 anode dc 0 ac 1
 

@@ -31,11 +31,12 @@ xlow_40 cathode anode sipm_fire n=40 tphoton=10200n
 xlow_60 cathode anode sipm_fire n=60 tphoton=10800n
 xquiet cathode anode sipm_quiet n=155
 
-* Steps up to 1 ns. The pulse counts are the same as with 100 ps, and the
-* peaks of vout agree within 0.5% (tt), at a fifth of the run time.
+* Steps up to 0.5 ns. With 1 ns steps the pulse counts were the same as
+* with 100 ps and the peaks of vout agreed within 0.5% (tt), but the ff_cold
+* run stopped on a time step too small 32 ns after the first photon.
 .control
 save v(vout) v(tpulse) v(vhold)
-tran 1n 11400n
+tran 0.5n 11400n
 write large_pulses.raw v(vout) v(tpulse) v(vhold)
 .endc
 .end

@@ -231,8 +231,8 @@ xrh1 fb fh1 vss rppd w=2u l=7.25u b=0                           ; 2 kohm path, s
 xrh2 fh1 fh vss rppd w=2u l=7.25u b=0                           ; 2 kohm path, segment 2
 xsn1 fh high_on anode vss sg13_hv_nmos w=60u l=0.45u ng=4            ; 37 ohm with xsp1
 xsp1 fh high_off anode anode sg13_hv_pmos w=45u l=0.4u ng=3           ; equal charge with xsn1
-xrl1 fb fl vss rppd w=2u l=3.365u b=0                           ; 250 ohm path, segment 1
-xrl2 fb fl vss rppd w=2u l=3.365u b=0                           ; 250 ohm path, segment 2
+xrl1 fb fl vss rppd w=2u l=3.365u b=0                           ; 250 ohm path, half of it
+xrl2 fb fl vss rppd w=2u l=3.365u b=0                           ; 250 ohm path, the other half in parallel
 xsn2 fl low_on anode vss sg13_hv_nmos w=240u l=0.45u ng=16          ; 9.2 ohm with xsp2
 xsp2 fl low_off anode anode sg13_hv_pmos w=180u l=0.4u ng=12         ; equal charge with xsn2
 

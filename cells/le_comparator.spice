@@ -28,17 +28,34 @@ xcth threshold vss cap_cmim w=12u l=12u                          ; 0.22 pF, soak
 xwth threshold vss cparasitic c=30f
 
 * PREAMP
-xpretail pretail vbn vss vss sg13_hv_nmos w=80u l=1u ng=20       ; 20 units, 200 uA
-xprein1 prep vin pretail vss sg13_hv_nmos w=20u l=0.45u ng=4      ; about 30 fF on vin
-xprein2 pren threshold pretail vss sg13_hv_nmos w=20u l=0.45u ng=4
+* The pair sets the comparator's offset, so it has about eight times the
+* area of the earlier 20u/0.45u pair. Its gate capacitance loads vout, so it
+* is kept wide rather than long, and cascodes keep the pair's Cgd from being
+* multiplied by the preamp gain (164 fF of gate capacitance on vin at idle).
+xpretail pretail vbn vss vss sg13_hv_nmos w=120u l=1u ng=30      ; 30 units, 300 uA
+xprein1 prepd vin pretail vss sg13_hv_nmos w=100u l=0.7u ng=20   ; 70 um2, about 1.2 mV sigma for the pair
+xprein2 prend threshold pretail vss sg13_hv_nmos w=100u l=0.7u ng=20
+xprecas1 prep cas prepd vss sg13_hv_nmos w=20u l=0.45u ng=4      ; narrow, little capacitance on prep
+xprecas2 pren cas prend vss sg13_hv_nmos w=20u l=0.45u ng=4
 
-* Each load is a diode of three fingers beside a cross-coupled device of one
-* finger. The cross-coupled part has a third of the diode's gm, so the stage
-* gain nearly doubles (about 5) and the pair still has one stable state.
-xpreload1 prep prep vdd vdd sg13_hv_pmos w=4.5u l=0.4u ng=3
-xpreload2 pren pren vdd vdd sg13_hv_pmos w=4.5u l=0.4u ng=3
-xprecross1 prep pren vdd vdd sg13_hv_pmos w=1.5u l=0.4u ng=1
-xprecross2 pren prep vdd vdd sg13_hv_pmos w=1.5u l=0.4u ng=1
+* The cascode gate sits one weak NMOS diode above the pair's common source,
+* so the pair keeps its drain voltage at every input level and corner.
+xcasbias cas vbp vdd vdd sg13_hv_pmos w=10u l=1u ng=1           ; one unit, 10 uA
+xcasdiode cas cas pretail vss sg13_hv_nmos w=1u l=4u ng=1         ; about 0.3 V above the pair's Vgs
+
+* Each load is a diode of two fingers beside a cross-coupled device of one
+* finger, so the cross-coupled part has half the diode's gm. The gain near
+* balance is about 14, and the pair still has one stable state.
+xpreload1 prep prep vdd vdd sg13_hv_pmos w=4u l=0.4u ng=2
+xpreload2 pren pren vdd vdd sg13_hv_pmos w=4u l=0.4u ng=2
+xprecross1 prep pren vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1
+xprecross2 pren prep vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1
+
+* A small current taken from pren moves the fire point about 2 mV above the
+* pin node. The effective threshold is then near half of the
+* extracted single-photoelectron peak, in the middle of the window that
+* mismatch of the idle level leaves.
+xbleed pren vbn vss vss sg13_hv_nmos w=4u l=4u ng=1              ; about 3 uA, 1.7 mV at the pair's gm
 
 * SECOND STAGE
 xmidtail midtail vbn vss vss sg13_hv_nmos w=60u l=1u ng=15        ; 15 units, 150 uA
@@ -51,7 +68,7 @@ xmidload2 midp midp vdd vdd sg13_hv_pmos w=4u l=0.4u ng=1
 * While tpulse is high a small current is taken from midn, which holds the
 * output until vin comes back above the threshold by a few tenths of a mV.
 * It is off at idle, so the set point is not moved and nothing loads decide.
-xhytail hytail vbn vss vss sg13_hv_nmos w=2u l=4u ng=1           ; 1/8 of a unit, about 1.2 uA
+xhytail hytail vbn vss vss sg13_hv_nmos w=5u l=4u ng=1           ; about 4 uA, 0.37 to 0.60 mV at the preamp gain
 xhy1 midn tpulse hytail vss sg13_hv_nmos w=1u l=0.45u ng=1
 
 * THIRD STAGE

@@ -3,7 +3,7 @@ Design review of the channel
 
 The plan of the channel was reviewed against the specification before any circuit was drawn, and a
 second time later from the plan alone. Each finding below was worked as a concrete failing case.
-We keep the finding, how serious it is, what changed and which test or run covers it. No limit was
+Each entry keeps the finding, how serious it is, what changed and which test or run covers it. No limit was
 eased for any of them.
 
 First review
@@ -147,8 +147,11 @@ run on the circuit as built.
        the amplifier and counted 3 pulses. Split and degenerated mirrors now hold vout within
        9.4 mV of the anode over 16 samples, and function_mismatch is met.
        The replica and a single reference leg for vref and vref_thr remove the systematic part.
-       The auto-zero of the comparator during reset is not built; it needs a reset input on the
-       comparator, which changes the block's ports and goes through review first.
+       The auto-zero of the comparator during reset was reviewed and not built (see the review of
+       the comparator auto-zero below). A larger, cascoded preamp pair with a gain of about 14 now
+       gives one pulse in 13 of 16 samples (single_low bench, ``signoff sim --samples 16``, tt,
+       extracted amplifier). Three further attempts are recorded in the comparator's design note;
+       the best reached 16 of 16 and was not kept, because it missed other rows.
      - own rows single_low_mismatch and single_low_hold_mismatch (listed in signoff/pending),
        function_mismatch
    * - S5
@@ -233,11 +236,13 @@ through it on copies of the cells (schematic, hand ngspice runs at tt, ss_cold, 
      - The new netlist failed Newton and gmin stepping at tt and fell back to the transient
        operating point in 17 of 64 mismatch samples.
      - minor
-     - Gentler gmin stepping (``gminfactor=2`` in bench/nodeset.spice), which brings every bench
-       but the stability bench to a Newton operating point. The stability bench, whose armed
+     - Gentler gmin stepping (``gminfactor=2`` in bench/nodeset.spice), with which every bench
+       but the stability bench reaches its operating point without the transient fallback, some
+       of them by gmin stepping. The stability bench, whose armed
        stretcher is an integrator in a loop of very high DC gain, carries hints on the named nodes
        of all five blocks, the six lines included, from the mean of its operating points over the
-       four corners. All ten of its runs now take Newton alone at every corner.
+       four corners. All ten of its runs now reach an operating point without the transient
+       fallback at every corner, the two low-range amplifier runs at ff_cold by gmin stepping.
      - signoff notes; stability bench at the four corners (notes on the channel)
 
 The reviewer found no fault in the headroom of the new sources at ss_cold and ff_cold, the start-up
@@ -285,8 +290,8 @@ failing case.
        range at tt, while neither range gate conducted.
      - serious
      - Make-before-break range drivers with 30 to 50 ns ramps on every gate line (notes on the
-       range change). At tt on the extracted amplifier the glitch is +17.7 mV going low and
-       -3.2 mV going high, with no edge. User rule: keep reset asserted across a range change and
+       range change). At tt on the extracted amplifier the glitch is +18.3 mV going low and
+       -3.6 mV going high, with no edge. User rule: keep reset asserted across a range change and
        for 0.5 us after it.
      - own rows range_to_low_pulses, range_to_low_hold, range_to_high_pulses and
        range_to_high_hold (bench ``range_change``, glitch edges printed)
@@ -308,7 +313,8 @@ failing case.
        arm latch set.
      - serious
      - Every deck drives reset and the range pin through the operating point, and
-       bench/nodeset.spice sets the bistable parts and every bias line.
+       bench/nodeset.spice starts ``tpulse``, ``vout`` and the anode in their idle state. The
+       stability bench adds hints on the named nodes of every block, bias lines included.
      - signoff notes of every run
    * - C7
      - The low range read +13.2% at ss_hot and -10.7% at ff_cold.
@@ -482,4 +488,12 @@ leakage run at 85 C. The sweep splits the error, referred to the preamp input, i
      - bench ``single_low``
 
 The verdict was not to build the auto-zero. The fix acts at the devices instead: a larger preamp
-pair and a higher preamp gain at balance, with no change of ports.
+pair and a higher preamp gain at balance, with no change of ports. With a 70 um2 pair at 300 uA,
+cascodes and a gain of about 14, 13 of 16 samples count the photon, and the threshold that the
+comparator acts at is 4.75 mV below idle with a sigma of 2.94 mV over the samples (tt, extracted
+amplifier). A second preamp pair that compares the replica with ``vout`` through a 1 us low-pass
+cancels the replica's error without a port change and reached 16 of 16 (sigma 1.75 mV), but it
+missed the jitter row at ss_hot, the start-up and range-change photoelectron at ss_hot and one
+low-range photoelectron 1.8 us after a large high-range event, and it was not kept. The rows
+single_low_mismatch and single_low_hold_mismatch stay in ``signoff/pending`` with these figures;
+the attempts are in the comparator's design note.

@@ -5,7 +5,7 @@ import numpy as np
 
 from . import rawfile, settling, signals
 
-FIRING_BRANCH = re.compile(r"^x(\w+)\s+\S+\s+\S+\s+sipm_fire\s+n=(\d+)\s+tphoton=(\S+)\s*$",
+FIRING_BRANCH = re.compile(r"^x(\w+)\s+\S+\s+\S+\s+sipm_fire\s+n=(\d+)\s+tphoton=(\S+)(?:\s+\w+=\S+)*\s*$",
                            re.IGNORECASE | re.MULTILINE)
 
 

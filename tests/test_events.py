@@ -20,6 +20,11 @@ def test_branches_in_time_order():
     assert [events.range_of(name) for name, _, _ in events.firing_branches(DECK)] == ["high", "high", "low"]
 
 
+def test_branch_with_cell_parameters():
+    deck = "xhigh_1 cathode anode sipm_fire n=1 tphoton=500n vbd={vbd}\n"
+    assert events.firing_branches(deck) == [("high_1", 1, pytest.approx(500e-9))]
+
+
 def test_deck_without_plain_branch_fails():
     with pytest.raises(signals.MeasureError, match="no SiPM branch"):
         events.firing_branches("xquiet cathode anode sipm_quiet n=400\n")

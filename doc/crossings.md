@@ -1,6 +1,6 @@
 # Crossings
 
-The signed-off extreme corners pair slow transistors with the low supply and high-value passives, and fast transistors with the high supply and low-value passives. The specification's ranges also allow the other pairings, so we run each block's shortest bench once at the crossings below. This is outside CI: `make crossings` runs `signoff sim signoff/crossings/blocks.toml` on every bench of that configuration into `build/signoff/crossings`.
+The signed-off extreme corners pair slow transistors with the low supply and high-value passives, and fast transistors with the high supply and low-value passives. The specification's ranges also allow the other pairings, so each block's shortest bench runs once at the crossings below. This is outside CI: `make crossings` runs `signoff sim signoff/crossings/blocks.toml` on every bench of that configuration into `build/signoff/crossings`.
 
 | Corner | MOS | Supply (V) | Temperature (C) | rppd, cap_cmim |
 |---|---|---|---|---|
@@ -76,7 +76,7 @@ On the earlier cells the high range peaked 1.24 to 1.41 dB at ff_hot_2v97, ff_ho
 
 The schematic of the present amplifier still peaks 1.10 dB at ss_bcs_hot (0.93 and 0.98 dB at the two ff_hot crossings). Its wire loads were removed when it was drawn, and the drawing adds about 0.14 pF at `hiz` beside the 0.5 pF of `xcc`. With 166 fF of `cparasitic` at `hiz` the schematic gives 0.35 dB there. The schematic alone is therefore not a valid view of the compensation. These figures come from hand ngspice runs of the `tia_ac` deck of the run above, with the extracted `cfa_tia` replaced by `cells/cfa_tia.spice`.
 
-To find where the peaking comes from we reran the `tia_ac` deck and the amplifier loops of the stability deck (`bench/stability.sp`, double injection between `vout` and `fb`) by hand at ss and ff with the passives and the temperature changed one at a time. The amplifier is extracted in every run, and the figures come from `measure.post tia_ac` and `measure.post stability`.
+To find where the peaking comes from, the project reran the `tia_ac` deck and the amplifier loops of the stability deck (`bench/stability.sp`, double injection between `vout` and `fb`) by hand at ss and ff with the passives and the temperature changed one at a time. The amplifier is extracted in every run, and the figures come from `measure.post tia_ac` and `measure.post stability`.
 
 | MOS, supply | rppd | cap_cmim | Temperature (C) | zt high (ohm) | bw high (MHz) | peaking high / low (dB) | crossover (MHz) | phase margin (deg) | -180 deg at (MHz) |
 |---|---|---|---|---|---|---|---|---|---|

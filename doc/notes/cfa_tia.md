@@ -21,11 +21,11 @@ The transimpedance amplifier is a current-feedback amplifier. A diamond buffer h
 
 The bias lines `vbn` and `vbp` are the amplifier's own pair from `bias_mirror` (`vbn_tia`, `vbp_tia`), which the comparator's replica takes as well.
 
-The idle anode sits at `vref` + |Vgs,p| - Vgs,n. At the skewed MOS corners (res_typ, cap_typ, 3.3 V, 27 C) it is -60.5 mV off at mos_sf and +61.5 mV at mos_fs (schematic, hand ngspice runs), so the comparator's threshold comes from a half-scale replica of xmn1, xmn1b, xmp1, xmp1b, xmn2 and xmp2 (Design review, second review, S1). The replica copies them finger for finger, so these six devices change only together with the comparator.
+The idle anode sits at `vref` + |Vgs,p| - Vgs,n. At the skewed MOS corners (res_typ, cap_typ, 3.3 V, 27 C) it is -60.5 mV off at mos_sf and +61.5 mV at mos_fs (schematic, hand ngspice runs), so the comparator's threshold comes from a half-scale replica of xmn1, xmn1b, xmp1, xmp1b, xmn2 and xmp2 (Design review of the channel, Second review, S1). The replica copies them finger for finger, so these six devices change only together with the comparator.
 
 Under mismatch the mirror error flows through the 2 kohm resistor and moves idle `vout` off the anode. Every mirror and cascode device is therefore split into 20 instances, because the kit draws one length offset per instance whatever its size, and the mirror sources are degenerated with rppd, so the copy comes mostly from resistor matching. The 3 pF bypass caps keep the degeneration out of the loop above about 250 MHz (top) and 370 MHz (bottom). The cascode gates must sit one degeneration drop further from the rail than a shared cascode line would, so each comes from a local diode over an rppd scaled to the degeneration. The cell has no `vcn` or `vcp` port.
 
-The output diamond is sized so that `hiz` idles at `vout` (Vgs of xmn4 matches xmp3, and xmn3 matches xmp4). In the high range the free plate of xccl (`cfree`) is held at `vout` by xsn4 and xsp4, so a range change moves little charge. The range gates sit on the anode side, which stays at `vref`, and their PMOS wells are tied to `anode`. Each gate is sized for zero net channel charge (PMOS 0.75 times the NMOS width). The drivers and the gate ramps are described in the range-change notes.
+The output diamond is sized so that `hiz` idles at `vout` (Vgs of xmn4 matches xmp3, and xmn3 matches xmp4). In the high range the free plate of xccl (`cfree`) is held at `vout` by xsn4 and xsp4, so a range change moves little charge. The range gates sit on the anode side, which stays at `vref`, and their PMOS wells are tied to `anode`. Each gate is sized for zero net channel charge (PMOS 0.75 times the NMOS width). The drivers and the gate ramps are described in Range change.
 
 The feedback rppd are shortened so that ss_hot and ff_cold sit symmetric about 2 kohm and 250 ohm with the drawn wiring counted (see the wiring resistance below).
 
@@ -55,14 +55,14 @@ The extraction carries no wire resistance, so the script sums the metal and cuts
 
 ## Current figures
 
-The channel benches simulate the capacitance-only extraction of the drawn cell with the other four blocks as schematics. The figures below are from `signoff sim signoff/channel.toml tia_ac --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 1 --out build/notes/tia_ac` on the present cells (bench SiPM of 400 cells at the anode, comparator and stretcher on `vout`). They equal those of the CI run in the README's Results.
+The channel benches simulate the capacitance-only extraction of the drawn cell with the other four blocks as schematics. The figures below are from the tia_ac bench of the last whole `make test` run on the project (run `final`; bench SiPM of 400 cells at the anode, comparator with its enlarged preamp pair and stretcher on `vout`). They equal those of the CI run in athermal-sipm-frontend, Results.
 
 | tia_ac, extracted (capacitance only), in the channel | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|
 | zt high (ohm) | 1975.2 | 2218.9 | 2173.6 | 1765.7 | 1700 to 2300 |
 | zt low (ohm) | 244.08 | 277.22 | 270.46 | 218.16 | 212.5 to 287.5 |
-| -3 dB bandwidth, high (MHz) | 112.1 | 85.9 | 87.6 | 136.7 | at least 80 (stretch 150) |
-| peaking high / low (dB) | 0.07 / 0.00 | 0.02 / 0.00 | 0.01 / 0.00 | 0.19 / 0.35 | at most 1 |
+| -3 dB bandwidth, high (MHz) | 112.4 | 86.3 | 87.9 | 136.9 | at least 80 (stretch 150) |
+| peaking high / low (dB) | 0.07 / 0.00 | 0.03 / 0.00 | 0.01 / 0.00 | 0.20 / 0.38 | at most 1 |
 
 The amplifier's own configuration simulates Magic's rc extraction, which puts the feedback wiring into the transimpedance (`signoff run signoff/cfa_tia.toml`, bench `amplifier_ac`, SIGNOFF PASS, report in `build/signoff/cfa_tia`). Its deck loads `vout` as the channel does but has no ADC follower.
 
@@ -73,33 +73,33 @@ The amplifier's own configuration simulates Magic's rc extraction, which puts th
 | -3 dB bandwidth high / low (MHz) | 109.1 / 109.3 | 82.0 / 70.5 | 85.9 / 76.7 | 132.7 / 140.3 |
 | peaking high / low (dB) | 0.15 / 0.00 | 0.09 / 0.00 | 0.04 / 0.00 | 0.37 / 0.05 |
 
-That is within 1 ohm of the capacitance-only figures plus the script's sums. Every corner of this run reached its operating point by dynamic gmin stepping, none through the transient fallback. With high-end metal at ss_hot the low range would read about 280.6 ohm (+12.2%, capacitance-only extraction plus the high-end sum).
+That is within 1.5 ohm (high range) and 0.2 ohm (low range) of the capacitance-only figures plus the script's sums. Every corner of this run reached its operating point by dynamic gmin stepping, none through the transient fallback. The run predates the comparator's enlarged preamp pair. A rerun with that comparator on `vout` (`signoff sim signoff/cfa_tia.toml amplifier_ac --corner tt,ss_hot,ss_cold,ff_cold -j 1 --out build/notes/amplifier_ac`, rc extraction) gives the same transimpedance to 0.1 ohm and up to 0.4 MHz more bandwidth in both ranges (82.2 MHz high at ss_hot), with high-range peaking up to 0.39 dB at ff_cold. With high-end metal at ss_hot the low range would read about 280.7 ohm (+12.3%, capacitance-only extraction plus the high-end sum).
 
-The loops of the amplifier were taken by double injection between `vout` and `fb` (`signoff sim signoff/channel.toml stability --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 1 --out build/notes/stability`, extracted). Every operating point came by Newton, except the two low-range runs at ff_cold, which needed dynamic gmin stepping.
+The loops of the amplifier were taken by double injection between `vout` and `fb` (stability bench of run `final`, extracted).
 
 | stability, extracted (capacitance only) | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|
-| phase margin high / low (deg) | 61.6 / 63.4 | 63.1 / 68.3 | 65.2 / 68.4 | 59.2 / 60.1 | at least 45 |
-| crossover high / low (MHz) | 56.9 / 53.6 | 45.5 / 40.9 | 48.4 / 45.3 | 68.0 / 65.6 | |
-| gain margin high / low (dB) | 12.4 / 13.6 | 13.7 / 16.7 | 14.4 / 16.4 | 11.6 / 12.1 | |
+| phase margin high / low (deg) | 61.4 / 63.2 | 62.9 / 68.0 | 65.1 / 68.2 | 59.0 / 59.9 | at least 45 |
+| crossover high / low (MHz) | 56.8 / 53.6 | 45.5 / 40.9 | 48.4 / 45.3 | 68.0 / 65.6 | |
+| gain margin high / low (dB) | 12.3 / 13.5 | 13.6 / 16.6 | 14.3 / 16.3 | 11.5 / 12.0 | |
 
-The rows below depend on the amplifier together with the other blocks. They come from the CI run of `signoff run signoff/channel.toml` in the README's Results (extracted amplifier, capacitance only), which gives tt and the extreme corner. That run predates the present rework of the comparator.
+The rows below depend on the amplifier together with the other blocks. They come from the CI run of `signoff run signoff/channel.toml` in athermal-sipm-frontend, Results (extracted amplifier, capacitance only), which gives tt and the extreme corner.
 
 | Channel row, extracted amplifier | tt | Over the corners or samples | Limit |
 |---|---|---|---|
-| output noise over the SPE peak, high range (.noise estimate, %) | 0.98 | up to 1.11 (ss_hot) | at most 3 |
-| jitter sigma at half a photoelectron (.noise estimate, ps) | 18.1 | 14.0 (ff_cold) to 24.4 (ss_hot) | at most 50 |
+| output noise over the SPE peak, high range (.noise estimate, %) | 0.97 | up to 1.10 (ss_hot) | at most 3 |
+| jitter sigma at half a photoelectron (.noise estimate, ps) | 17.7 | 13.9 (ff_cold) to 23.9 (ss_hot) | at most 50 |
 | zt high / low under mismatch, 16 samples (ohm) | | 1966 to 1990 / 243.5 to 248.0 | as the corners |
-| power, high / low range, whole channel (mW) | 17.40 / 17.42 | tt only | at most 18 |
-| high-range photoelectron at `vout` (mV) | 78.5 | 70.3 (ss_hot) to 84.1 (ff_cold) | |
+| power, high / low range, whole channel (mW) | 17.74 / 17.76 | tt only | at most 18 |
+| high-range photoelectron at `vout` (mV) | 78.4 | 70.0 (ss_hot) to 84.1 (ff_cold) | |
 
-The last row is from the range-change bench (`signoff sim signoff/channel.toml range_change --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 1 --out build/notes/range_change`), one photoelectron after the change to the high range.
+The last row is from the range-change bench of run `final`, one photoelectron after the change to the high range.
 
 Over the 16 mismatch samples `vout` idles -9.4 to +8.0 mV off the anode (5.2 mV rms, operating point of the whole-channel decks at tt, schematic of the amplifier before it was drawn).
 
 ## Failures and fixes
 
-The first cut (schematic, hand ngspice runs with the full bench SiPM, 150 fF on `vout` and `vref` from 1.35 V through 13.5 kohm and 5 pF) read 1989 and 249.5 ohm, 117 MHz and 69 degrees at tt and drew 2.44 mA. Each entry below gives what failed, why, what changed and the run that showed it.
+The first cut (schematic, hand ngspice runs with the full bench SiPM, 150 fF on `vout` and `vref` from 1.35 V through 13.5 kohm and 5 pF) read 1989 and 249.5 ohm, 117 MHz and 69 degrees at tt and drew 2.44 mA.
 
 ### Schematic
 
@@ -110,15 +110,15 @@ The first cut (schematic, hand ngspice runs with the full bench SiPM, 150 fF on 
 - **Low-range gain at ss_hot.** A 13.7 ohm low-range gate gave 286.6 ohm at ss_hot (+14.7%), because the gate resistance doubles at 2.97 V with `vref` at 1.485 V (schematic, hand run). The 9.2 ohm gate of xsn2 and xsp2 gave 282.5 ohm. A wider gate gains little, because the rppd share grows as the gate share shrinks.
 - **Low-range compression in the amplifier.** The linearity row failed at 9.29% on `vhold` and 5.93% on the `vout` depths (whole channel, hand ngspice run at tt, schematic), and the `vout` depth per photoelectron fell from 12.32 mV at 1 PE to 11.61 mV at 8 PE. A standalone bench (cell, bench SiPM and 150 fF, 1 and 8 PE fired apart, tt) gave the same 8 PE ratio of 0.937. With a linear CFA macromodel of the same input resistance, feedback and 1 PE peak, the SiPM's own share was 0.4% on the line fit, so nearly all of the error was in the amplifier.
 - **Output buffer lag.** The second diamond had 166 ohm of static output resistance, and at the peak its drop over the output current rose by 12% at 8 PE as xmn4 gave up current faster than xmp4 took it. The low range peaks about 2 ns after the photon, where the loop gain is near 1, so the loop did not correct it (standalone bench, ratio 0.982 with a linear 166 ohm source in its place). A wide xmp4 at low overdrive (xmn4 88u, xmp4 260u, about 700 uA, +0.38 mA) gave 0.971, and the drivers were resized so that `hiz` again idles within 3 mV of `vout`. Doubling both output devices gave 0.960.
-- **Input pair cut-off.** At 8 PE the anode jump turned xmn2 nearly off while xmp2 conducted hard, so the current into the mirrors fell 10% short at the start of the pulse (standalone bench). A 1.5 times wider pair made it worse (0.973). Capacitors from `anode` to `gn` and `gp` let the gates follow a fast jump. With 1 pF each the channel peaked 1.8 dB (high) and 2.2 dB (low) at tt, so the caps became 0.49 pF with the compensation raised to match. The standalone ratio was 0.979, and the whole channel gave 1.90% on `vout` and 6.08% on `vhold` at tt (hand runs, schematic).
+- **Input pair cut-off.** At 8 PE the anode jump turned xmn2 nearly off while xmp2 conducted hard, so the current into the mirrors fell 10% short at the start of the pulse (standalone bench). A 1.5 times wider pair made it worse (0.973). Capacitors from `anode` to `gn` and `gp` let the gates follow a fast jump. With 1 pF each the channel peaked 1.8 dB (high) and 2.2 dB (low) at tt, so the caps became 0.49 pF with xcc and xccl raised to 0.49 and 3.3 pF. The standalone ratio was 0.979, and the whole channel gave 1.90% on `vout` and 6.08% on `vhold` at tt (hand runs, schematic).
 - **Second linearity round, not kept.** xmp4 390u, xmn4 70u and 0.6 pF gate caps brought the `vout` depths from 1.91% to 1.56% (linearity deck at tt, schematic), but with the stretcher's input filter the high range peaked 1.025 dB at ff_cold (`signoff run`, schematic), so the cell went back. The round also showed that about 1% of the 8 PE ratio came from the comparator switching at the 1 PE peak through the 0.5 ohm supply lead and the then shared bias lines.
-- **Mirror mismatch at idle.** Over the 16 mismatch samples at tt `vout` idled -40.2 to +29.9 mV off the anode (18.9 mV rms, operating point of the whole-channel decks, schematic), and one sample counted 3 pulses (whole-channel notes). Turning the kit's mismatch off device by device showed that the mirrors carry all of it, mostly the top pair xmt1/xmt3. The kit draws the length offset (3 nm, one sigma) once per instance whatever its width, which gives a 0.5u device 0.6% of current error. Splitting each mirror and cascode device into 20 instances gave 10.1 mV rms and 24.5 mV worst case. Doubling the mirror lengths instead raised the peaking at ff_cold to 4.1 dB through the lower mirror pole. Degenerating the sources with rppd and the local cascode diodes gave 5.2 mV rms and 9.4 mV worst case. Without the 3 pF bypass caps the peaking at ff_cold rose to 1.3 / 1.5 dB, and xcc went to 0.6 pF and xccl to 4.0 pF, which gave 0.47 / 0.48 dB at ff_cold at the cost of bandwidth (123 MHz at tt) and about 14% of the high-range pulse (hand runs of the flattened decks, schematic). xmn2 then keeps 90 mV above its saturation voltage at ss_cold (280 mV before), because `dn` moves down by the top drop. Changing the instance count reshuffles the seeded draws of the whole channel, so only the spread compares before and after.
-- **Compensation plate held at `vref`.** While switched out the free plate of xccl was held at `vref`, and its charge went into the reference filter at every range change (range-change notes). It is now held at `vout`.
+- **Mirror mismatch at idle.** Over the 16 mismatch samples at tt `vout` idled -40.2 to +29.9 mV off the anode (18.9 mV rms, operating point of the whole-channel decks, schematic), and one sample counted 3 pulses (Whole-channel notes, Failures and fixes). Turning the kit's mismatch off device by device showed that the mirrors carry all of it, mostly the top pair xmt1/xmt3. The kit draws the length offset (3 nm, one sigma) once per instance whatever its width, which gives a 0.5u device 0.6% of current error. Splitting each mirror and cascode device into 20 instances gave 10.1 mV rms and 24.5 mV worst case. Doubling the mirror lengths instead raised the peaking at ff_cold to 4.1 dB through the lower mirror pole. Degenerating the sources with rppd and the local cascode diodes gave 5.2 mV rms and 9.4 mV worst case. Without bypass caps the degeneration raised the peaking at ff_cold to 1.3 / 1.5 dB, and even 9.6 pF of bypass brought it only to 0.78 / 1.03 dB. With 3 pF of bypass, xcc went to 0.6 pF and xccl to 4.0 pF, which gave 0.47 / 0.48 dB at ff_cold at the cost of bandwidth (123 MHz at tt) and about 14% of the high-range pulse (hand runs of the flattened decks, schematic). xmn2 then keeps 90 mV above its saturation voltage at ss_cold (280 mV before), because `dn` moves down by the top drop. Changing the instance count reshuffles the seeded draws of the whole channel, so only the spread compares before and after.
+- **Compensation plate held at `vref`.** While switched out the free plate of xccl was held at `vref`, and its charge went into the reference filter at every range change (Range change). It is now held at `vout`.
 
 ### Layout
 
 - **Bandwidth of the first extraction.** The first drawn cell gave 88.8 MHz at tt and 68.6 MHz at ss_hot (`signoff run signoff/cfa_tia.toml`) against 117 MHz on the schematic at tt. The extraction put 296 fF of wiring on `hiz`, 33 fF of it to `anode`, because the two mirrors sat at the bottom and the top of the row stack. Stacking the `hiz` rows, moving the compensation switches next to the output buffer and running `hiz` between the supply trunks left 166 fF and 9 fF, and 112.8 / 85.1 MHz. xcc then went from 0.6 to 0.5 pF, which restored the schematic's bandwidth and its peaking (0.48 dB at ff_cold, low range).
-- **Too many extracted devices.** One device per drawn finger would have made the channel bench about three times slower (Design review, work plan review, D3). The range gates, compensation switches, output devices and output-stage bias devices got fewer, wider fingers, and the mirrors one finger an instance, which gave 380 devices against about 700. The channel bench at tt then took 117 s on the extraction and 65 s on the schematic (`signoff sim signoff/channel.toml channel --corner tt --samples 0`, with and without `--schematic`, run side by side on a shared machine).
+- **Too many extracted devices.** One device per drawn finger would have made the channel bench about three times slower (Design review of the channel, Review of the work plan for corners, layout and model, D3). The range gates, compensation switches, output devices and output-stage bias devices got fewer, wider fingers, and the mirrors one finger an instance, which gave 380 devices against about 700. The channel bench at tt then took 117 s on the extraction and 65 s on the schematic (`signoff sim signoff/channel.toml channel --corner tt --samples 0`, with and without `--schematic`, run side by side on a shared machine).
 
   | Device | ng before | ng drawn |
   |---|---|---|
@@ -129,8 +129,9 @@ The first cut (schematic, hand ngspice runs with the full bench SiPM, 150 fF on 
   | xmn3b, xmp3b | 15, 15 | 4, 10 |
 
 - **Wiring resistance.** The first estimate of the layout script was 4.12 ohm (low range) and 12.0 ohm (high range), mostly through 3 um trunks and 1.6 um levels. Trunks of 6 to 8 um, 3 um levels at the rppd heads and ten 1 um tracks across each range gate brought it to 2.24 and 8.93 ohm. Going below the 0.25 ohm aimed at needs the gates and rppd joined in Metal1 without cuts, which this row scheme does not draw.
-- **Gain off centre.** The low range read +13.2% at ss_hot and -10.7% at ff_cold (Design review, first landing, C7). xrh1 and xrh2 went from l = 7.325 to 7.25 um and xrl1 and xrl2 from 3.455 to 3.365 um, which put the corners at +11.7% and -11.8% (low) and +11.3% and -11.3% (high) with the typical wiring added (`signoff sim signoff/channel.toml tia_ac --corner C --samples 0`, extracted, and the rc run above).
-- **`vref` beside a range gate line.** The `vref` trunk ran 2.7 um from the `low_off` trunk over 90 um, with 1.32 fF between them, and the gate line's full-supply ramp pulled about 5 fC out of `vref` at every range change, 0.31 mV at ff_cold (bench `bias_kick`, extracted). `vref` now runs between the `vss` and `vdd` trunks, which leaves 0.087 fF and 0.0074 to 0.0195 mV over the corners (whole-channel notes).
+- **Gain off centre.** The low range read +13.2% at ss_hot and -10.7% at ff_cold (Design review of the channel, Review of the first landing, C7). xrh1 and xrh2 went from l = 7.325 to 7.25 um and xrl1 and xrl2 from 3.455 to 3.365 um, which put the corners at +11.7% and -11.8% (low) and +11.3% and -11.3% (high) with the typical wiring added (`signoff sim signoff/channel.toml tia_ac --corner C --samples 0`, extracted, and the rc run above).
+- **Bandwidth after the centring.** Right after the centring the extracted cell gave 124.3, 94.2, 98.7 and 151.7 MHz at tt, ss_hot, ss_cold and ff_cold (`tia_ac`, extracted, with ss_cold from `amplifier_ac`). With the bias lines split per block and the comparator and stretcher of that time it read 119.4, 89.8, 92.9 and 146.5 MHz (`signoff run signoff/cfa_tia.toml`, `amplifier_ac`, extracted), and today 112.1 MHz at tt and 85.9 MHz at ss_hot (table above). The share of each change was not split.
+- **`vref` beside a range gate line.** The `vref` trunk ran 2.7 um from the `low_off` trunk over 90 um, with 1.32 fF between them, and the gate line's full-supply ramp pulled about 5 fC out of `vref` at every range change, 0.31 mV at ff_cold (bench `bias_kick`, extracted). `vref` now runs between the `vss` and `vdd` trunks, which leaves 0.087 fF and 0.0074 to 0.0195 mV over the corners (Whole-channel notes, Failures and fixes).
 - **Port labels off their metal.** LVS first found `vbn` and `vbp` without their gates, because each trunk reached only one 0.29 um track and the label sat 0.4 um below its top. Every port trunk now extends 1 um on either side of its label.
 - **nBuLay between well taps.** DRC gave NBL.c (3.2 um of PWell between nBuLay of different nets), because the ntap1 PCell draws nBuLay and the taps of neighbouring wells were 2.9 um apart. Wells of different nets in one row are now 4 um apart.
 - **Range driver replaced while drawing.** The make-before-break driver (16 small MOS, five long rppd and five cap_cmim) replaced xdn0 to xdp2 during the drawing, and LVS failed until it was drawn too. Its MOS sit in two rows whose strips rise to one level per net, and its rppd are folded into segments.
@@ -142,8 +143,8 @@ The first cut (schematic, hand ngspice runs with the full bench SiPM, 150 fF on 
 - Earlier hand runs (schematic) put `hiz` about +57 mV off `vout` at ss_hot and -39 mV at ff_cold, which xccl carries into a range change. This was not rechecked after the output buffer was resized. The range-change bench covers its effect on `vout` at the four corners.
 - With a 200 uA standing input current (`vout` 0.4 V below idle) the high range keeps its gain (1965 ohm at tt, 2169 ohm at ss_cold) but its bandwidth drops to 45 MHz (tt) and 37 MHz (ss_cold), because the current sink of xmn3 leaves saturation (schematic, hand runs).
 - Noise was checked against 4kTR for one rppd path and one gate. No per-device noise breakdown has been made.
-- The channel benches run the capacitance-only extraction, so their transimpedance reads low by the wiring (7.9 and 2.3 ohm at tt against the rc run) and their bandwidth about 3 MHz high.
-- High-range peaking reaches 0.54 dB at ss MOS, bcs passives and 85 C, where the SiPM's 5.3 pF at the anode against the input diamond's output resistance lowers the second pole. The schematic without wire loads reads 1.10 dB there, so the compensation is judged on the extraction only (Crossings, high-range peaking at hot crossings with bcs passives).
+- The channel benches run the capacitance-only extraction, so their transimpedance reads low by the wiring (7.9 and 2.3 ohm at tt against the rc run) and their bandwidth about 3 MHz high. In one channel run at tt with the rc extraction (a copy with `parasitics = "rc"` for the channel, run side by side) the bench took 418 s against 140 s, the high-range photoelectron at `vout` fell from 78.0 to 75.6 mV and the held ratio rose from 0.846 to 0.859.
+- High-range peaking reaches 0.54 dB at ss MOS, bcs passives and 85 C, where the SiPM's 5.3 pF at the anode against the input diamond's output resistance lowers the second pole. The schematic without wire loads reads 1.10 dB there, so the compensation is judged on the extraction only (Crossings, High-range peaking at hot crossings with bcs passives).
 - The mirror and diamond rows have no dummy devices at their ends.
 - The passive column is taller than the transistor rows. The 25 unit fingers each of xmn1b and xmp1b could be widened if the comparator's replica follows.
-- Under mismatch 10 of 16 samples miss one low-range photoelectron at the 3 uA threshold (CI run in the README's Results). The fix belongs to the comparator (Design review, second review, S4, and the comparator auto-zero review).
+- Under mismatch 3 of 16 samples miss one low-range photoelectron at the 3 uA threshold (CI run in athermal-sipm-frontend, Results). Most of what is left is the half-scale replica in the comparator against this cell's drawn input stage. The fix belongs to the comparator (Design review of the channel, Second review, S4, and Review of the comparator auto-zero).

@@ -15,7 +15,7 @@ The user must assert `reset` before changing the range and keep it asserted for 
 
 ## Current figures
 
-`bench/range_change.sp` releases reset at 100 ns, changes the range at 500 ns with reset low, asserts reset for 50 ns at 1100 ns and fires one photoelectron at 1500 ns, once from the high to the low range at the 3 uA threshold and once from the low to the high range at 23.5 uA, with steps up to 1 ns. Excursion and recovery are those of `vout` from its idle level between the change and the reset, recovery being the time after which `vout` stays within 2 mV. The figures come from `signoff sim signoff/channel.toml range_change --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 1 --out build/notes/range_change` (extracted amplifier with capacitance only, the other blocks as schematics, comparator as it stood before its present rework).
+`bench/range_change.sp` releases reset at 100 ns, changes the range at 500 ns with reset low, asserts reset for 50 ns at 1100 ns and fires one photoelectron at 1500 ns, once from the high to the low range at the 3 uA threshold and once from the low to the high range at 23.5 uA, with steps up to 1 ns. Excursion and recovery are those of `vout` from its idle level between the change and the reset, recovery being the time after which `vout` stays within 2 mV. The figures come from the range_change bench of the last whole `make test` run on the project (run `final`; extracted amplifier with capacitance only, the other blocks as schematics, comparator with its enlarged preamp pair).
 
 | range_change | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
@@ -26,11 +26,11 @@ The user must assert `reset` before changing the range and keep it asserted for 
 | back within 2 mV going high (ns) | 282 | 299 | 288 | 250 |
 | `tpulse` edges during the change to high | 0 | 0 | 0 | 0 |
 | pulses after the change and reset, low / high | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 |
-| held over `vout` peak after the change, low / high | 0.838 / 0.844 | 0.813 / 0.800 | 0.910 / 0.889 | 0.898 / 0.895 |
+| held over `vout` peak after the change, low / high | 0.833 / 0.842 | 0.828 / 0.801 | 0.921 / 0.891 | 0.889 / 0.890 |
 
 The rows range_to_low_pulses, range_to_low_hold, range_to_high_pulses and range_to_high_hold are met at every corner. The edge at ss_hot going low is why reset must be held across the change.
 
-The move of `vref` within 1.5 us after a change from the high to the low range (row kick_after_range, at most 0.3 mV) is 0.0120, 0.0076, 0.0074 and 0.0195 mV at tt, ss_hot, ss_cold and ff_cold (`signoff sim signoff/channel.toml bias_kick --corner tt,ss_hot,ss_cold,ff_cold --samples 0`, extracted amplifier, reported in the whole-channel notes). The start-up bench, which changes the range after power-up, settles in 1.005 to 1.008 us over the corners (CI run in the README's Results).
+The move of `vref` within 1.5 us after a change from the high to the low range (row kick_after_range, at most 0.3 mV) is 0.0120, 0.0076, 0.0074 and 0.0195 mV at tt, ss_hot, ss_cold and ff_cold (`signoff sim signoff/channel.toml bias_kick --corner tt,ss_hot,ss_cold,ff_cold --samples 0`, extracted amplifier, reported in Whole-channel notes, Current figures). The start-up bench, which changes the range after power-up, settles in 1.005 to 1.008 us over the corners (CI run in athermal-sipm-frontend, Results).
 
 ## Failures and fixes
 
@@ -44,10 +44,10 @@ Hand ngspice runs of the flattened channel deck at tt (schematic, amplifier as i
 | 40 kohm and 0.8 pF on every gate line, 80 ns overlap | +32.7 mV, then -6.5 mV | -7.8 mV | no edge |
 | 60 kohm on the low lines, 100 ns overlap (kept) | +22.5 mV at 6.5 ns, then -4.7 mV | -5.0 mV | no edge |
 
-- **Loop open while neither gate conducts.** With one inverter pair both halves of a gate switched together, the loop opened during each edge and a change to the high range fired `tpulse` (-111 mV at tt, Design review, first landing, C3). The drivers now make before they break.
+- **Loop open while neither gate conducts.** With one inverter pair both halves of a gate switched together, the loop opened during each edge and a change to the high range fired `tpulse` (-111 mV at tt, Design review of the channel, Review of the first landing, C3). The drivers now make before they break.
 - **Break edge into a bare `hiz`.** Make before break alone moved the glitch from the make to the break. At the break the compensation switch left `hiz` with 0.6 pF, and the staggered edges of its NMOS and PMOS (one inverter apart) put a doublet of about 170 mV on `hiz`. Slow, matched ramps on every gate line fixed it.
 - **Gate coupling through the PMOS wells.** With 10 ns ramps the make of the low path still pushed `vout` up by 73.6 mV. The range-gate PMOS wells sit on the anode, so the gate-to-well capacitance of xsp2 couples the falling `low_off` into the anode before either device conducts. The initial slope of an RC ramp sets that current, so the low lines got the slowest ramps (60 kohm).
-- **Range change into `vref`.** The free plate of the low-range compensation capacitor was held at `vref` while switched out. Its charge went into the reference filter at every change, and `vref` moved by 2.6 mV at tt and 5.3 mV at ff_cold (bench `bias_kick`, schematic). The plate is now held at `vout`, which left 0.21 to 0.31 mV over the corners (extracted amplifier). The rest was the `low_off` gate line beside the `vref` trunk in the amplifier's layout (1.32 fF), and with `vref` drawn between the supply trunks the move is 0.0074 to 0.0195 mV (whole-channel notes).
+- **Range change into `vref`.** The free plate of the low-range compensation capacitor was held at `vref` while switched out. Its charge went into the reference filter at every change, and `vref` moved by 2.6 mV at tt and 5.3 mV at ff_cold (bench `bias_kick`, schematic). The plate is now held at `vout`, which left 0.21 to 0.31 mV over the corners (extracted amplifier). The rest was the `low_off` gate line beside the `vref` trunk in the amplifier's layout (1.32 fF), and with `vref` drawn between the supply trunks the move is 0.0074 to 0.0195 mV (Whole-channel notes, Failures and fixes).
 ## Open points
 
 - Going to the low range, the dip that follows the first excursion (-4.7 mV at tt in the hand runs above) is close to a 3 uA threshold (about 6.5 mV at tt), and at ss_hot the present cells give one edge during the change. The circuit does not prevent it, and the user rule covers it.
