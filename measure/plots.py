@@ -164,26 +164,37 @@ def print_temperature_table():
 
 
 # CHANNEL EVENTS
+def plot_changes(axis, plot, time, start, window, baseline, title, xlabel, **style):
+    """vout and vhold from window[0] before start to window[1] after it, as changes from baseline."""
+    inside = (time > start - window[0]) & (time < start + window[1])
+    shown = (time[inside] - start) * 1e9
+    for name in ("v(vout)", "v(vhold)"):
+        values = np.real(plot[name])
+        axis.plot(shown, (values[inside] - baseline(values)) * 1e3, label=f"{name[2:-1]} change", **style)
+    axis.set_title(title, fontsize=9)
+    axis.set_xlabel(xlabel)
+    axis.grid(True, alpha=0.3)
+    return inside, shown
+
+
+def changes_figure(figure, axes, title, name):
+    axes[0].set_ylabel("change from idle (mV)")
+    axes[0].legend(fontsize=8)
+    figure.suptitle(title, fontsize=9)
+    return figure, name
+
+
 def channel_events(folder=None):
     plot = run_file("channel", "channel.raw", folder)
     time = np.real(plot["time"])
     figure, axes = plt.subplots(1, 2, figsize=(8, 3.4))
     for axis, (start, label) in zip(axes, ((300e-9, "1 PE, high range"), (1300e-9, "8 PE, low range"))):
-        inside = (time > start - 5e-9) & (time < start + 40e-9)
-        shown = (time[inside] - start) * 1e9
-        for name in ("v(vout)", "v(vhold)"):
-            values = np.real(plot[name])
-            before = signals.value_at(time, values, start - 5e-9)
-            axis.plot(shown, (values[inside] - before) * 1e3, label=f"{name[2:-1]} change")
+        inside, shown = plot_changes(axis, plot, time, start, (5e-9, 40e-9),
+                                     lambda values: signals.value_at(time, values, start - 5e-9),
+                                     label, "time after photon (ns)")
         pulse = np.real(plot["v(tpulse)"])[inside]
         axis.plot(shown, pulse / pulse.max() * 20 + 10 if pulse.max() > 0 else pulse, label="tpulse (scaled)")
-        axis.set_title(label)
-        axis.set_xlabel("time after photon (ns)")
-        axis.grid(True, alpha=0.3)
-    axes[0].set_ylabel("change from idle (mV)")
-    axes[0].legend(fontsize=8)
-    figure.suptitle(f"Channel bench, tt, {VIEW}", fontsize=9)
-    return figure, "channel_events.png"
+    return changes_figure(figure, axes, f"Channel bench, tt, {VIEW}", "channel_events.png")
 
 
 # HELD PEAK
@@ -215,19 +226,10 @@ def second_pulse():
     groups = ((400e-9, "1 PE, then 3 PE 100 ns later"), (1300e-9, "3 PE, then 1 PE 100 ns later"))
     figure, axes = plt.subplots(1, 2, figsize=(8, 3.2), sharey=True)
     for axis, (start, label) in zip(axes, groups):
-        inside = (time > start - 20e-9) & (time < start + 400e-9)
-        shown = (time[inside] - start) * 1e9
-        for name in ("v(vout)", "v(vhold)"):
-            values = np.real(plot[name])
-            before = signals.mean_over(time, values, start - 15e-9, start - 5e-9)
-            axis.plot(shown, (values[inside] - before) * 1e3, lw=1, label=f"{name[2:-1]} change")
-        axis.set_title(label, fontsize=9)
-        axis.set_xlabel("time after first photon (ns)")
-        axis.grid(True, alpha=0.3)
-    axes[0].set_ylabel("change from idle (mV)")
-    axes[0].legend(fontsize=8)
-    figure.suptitle(f"Second photon within the hold, high range, tt, {VIEW}", fontsize=9)
-    return figure, "second_pulse.png"
+        plot_changes(axis, plot, time, start, (20e-9, 400e-9),
+                     lambda values: signals.mean_over(time, values, start - 15e-9, start - 5e-9),
+                     label, "time after first photon (ns)", lw=1)
+    return changes_figure(figure, axes, f"Second photon within the hold, high range, tt, {VIEW}", "second_pulse.png")
 
 
 def threshold_depth():
