@@ -52,8 +52,8 @@ xprecross1 prep pren vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1
 xprecross2 pren prep vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1
 
 * A small current taken from pren moves the fire point about 2 mV above the
-* pin node. The effective threshold is then near half of the
-* extracted single-photoelectron peak, in the middle of the window that
+* pin node, so at 3 uA the comparator acts 0.3 to 0.6 of a low-range
+* photoelectron below idle over the corners, inside the window that
 * mismatch of the idle level leaves.
 xbleed pren vbn vss vss sg13_hv_nmos w=4u l=4u ng=1              ; about 3 uA, 1.7 mV at the pair's gm
 

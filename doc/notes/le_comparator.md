@@ -6,7 +6,7 @@ The comparator contains a half-scale copy of the amplifier's input stage (xmn1, 
 
 Three NMOS differential stages compare `vin` with the pin node. Their tails take the comparator's own line `vbn`. The preamp's pair (w=100u, l=0.7u, 70 um2 each) sets the offset, so it is large; it runs at 300 uA, and NMOS cascodes whose gate sits one weak diode above the pair's common source keep its Cgd from being multiplied by the preamp gain. It puts 164 fF of gate capacitance on `vin` at idle (hand op run at tt), and the amplifier's high-range bandwidth at ss_hot stays at 86.3 MHz (run `final`). Each preamp load is a PMOS diode of two fingers beside a PMOS of one finger whose gate is on the other side, so the cross-coupled part has half the diode's gm. Near balance the pair's gm is 1.83 mS against a net load conductance of about 0.13 mS, a gain of about 14, and the pair still has one stable state. The second stage has plain diode loads and the third, at 300 uA, a current-mirror load with equal devices driving `decide`. A small inverter skewed high gives `sense`, and a NAND of `sense` and `idle` gives `tpulse`.
 
-A 3 uA current taken from `pren` (`xbleed`) moves the fire point 1.7 to 2.5 mV above the pin node over the corners (run `cmp_triangle`, see the results), so the effective threshold of a low-range photoelectron at 3 uA is 4.3 to 5.4 mV below idle, near half of its 8.5 to 11 mV peak. At balance `decide` sits near the mirror's diode level, above the first inverter's trip.
+A 3 uA current taken from `pren` (`xbleed`) moves the fire point 1.7 to 2.5 mV above the pin node over the corners (run `cmp_triangle`, see the results), so at 3 uA the comparator acts 3.4 to 5.4 mV below idle (the depths under Idle levels and the threshold less the fire point), 0.3 to 0.6 of the 8.5 to 11.2 mV low-range photoelectron. At balance `decide` sits near the mirror's diode level, above the first inverter's trip.
 
 Hysteresis is applied in the second stage. While `tpulse` is high, an NMOS gated by `tpulse` takes about 4 uA from `midn`, so `vin` must come back above the threshold before the comparator releases. The hysteresis is 0.37 to 0.60 mV at DC over the corners (`cmp_triangle`). The current is off at idle, so the set point does not move.
 
@@ -40,7 +40,7 @@ Under mismatch, `bench/single_low.sp` (16 fixed-seed samples at tt, run `final`)
 
 ### Large events and the whole channel
 
-`bench/large_pulses.sp` fires one SiPM branch per event: 1, 3, 8, 10, 20 and 30 photoelectrons in the high range at 23.5 uA, 3, 8 and 30 at 10 uA, and 1, 3, 8, 20, 40 and 60 in the low range at 3 uA, with reset between events. It counts the `tpulse` edges from each photon to 540 ns after it. In run `final` every event gave one pulse at tt, ss_hot and ss_cold; the ff_cold run stopped at 632 ns with a time step too small, and with 0.5 ns steps every event gave one pulse there too (hand run `lp_half`, see Failures and fixes).
+`bench/large_pulses.sp` fires one SiPM branch per event: 1, 3, 8, 10, 20 and 30 photoelectrons in the high range at 23.5 uA, 3, 8 and 30 at 10 uA, and 1, 3, 8, 20, 40 and 60 in the low range at 3 uA, with reset between events. It counts the `tpulse` edges from each photon to 540 ns after it. In run `final` every event gave one pulse at tt, ss_hot and ss_cold; the ff_cold run stopped at 632 ns with a time step too small, and with 0.5 ns steps every event gave one pulse there too (hand run `lp_half`, see Failures and fixes). The CI run on a clean clone, with the bench at 0.5 ns steps, gives one pulse per event at all four corners.
 
 `bench/channel.sp` gives two pulses, no missed photon and no dark edge at every corner. Its held ratios are 0.84 and 0.83 (tt), 0.80 and 0.78 (ss_hot), 0.89 and 0.89 (ss_cold), 0.89 and 0.88 (ff_cold) for the high and the low range (run `final`).
 
