@@ -44,8 +44,7 @@ build/model/cfa_tia.osdi: model/cfa_tia.va
 # Longer records on the model, outside CI. Each draws on one model run at tt.
 MODEL_RUN := build/model/record/spec/model/tt
 
-$(MODEL_RUN)/steps/spe_1.raw: model/cfa_tia.va model/bench.py
-	$(MAKE) setup layout model
+$(MODEL_RUN)/steps/spe_1.raw: model/cfa_tia.va model/bench.py | setup layout model
 	signoff sim signoff/channel.toml model --corner tt --out build/model/record
 
 spectrum-long: $(MODEL_RUN)/steps/spe_1.raw

@@ -96,9 +96,7 @@ def large_pulses(folder, parameters):
     counts, outside = edges_per_event(timing_edges(time, tpulse, supply),
                                       [photon for _, _, photon in branches], window)
     for (name, count, photon), pulses in zip(branches, counts):
-        idle = signals.mean_over(time, vout, photon - 20e-9, photon - 1e-9)
-        depth, _ = signals.negative_peak(time, vout, photon, photon + 30e-9, idle)
-        emit(f"vout_{name}pe_mv", depth * 1e3)
+        emit(f"vout_{name}pe_mv", signals.pulse_depth(time, vout, photon) * 1e3)
         emit(f"pulses_{name}pe", pulses)
     for name, (fewest, most) in sorted(range_extremes([name for name, _, _ in branches], counts).items()):
         emit(f"{name}_fewest", fewest)

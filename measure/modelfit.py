@@ -114,7 +114,6 @@ def fit_amplifier(frequency, zt, y_sipm, y_load):
     return fitted
 
 
-
 def load_network(frequency, admittance):
     """A capacitor beside a series RC that fits the load on vout.
 

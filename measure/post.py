@@ -141,12 +141,7 @@ def vout_amplitudes(folder, parameters):
     first, slot, count = need(parameters, "tfirst", "tslot", "events")
     plot = rawfile.single(os.path.join(folder, "linearity.raw"))
     time, vout = np.real(plot["time"]), np.real(plot["v(vout)"])
-    depths = []
-    for number in range(1, int(count) + 1):
-        photon = first + (number - 1) * slot
-        idle = signals.mean_over(time, vout, photon - 20e-9, photon - 1e-9)
-        depths.append(signals.negative_peak(time, vout, photon, photon + 30e-9, idle)[0])
-    return np.array(depths)
+    return np.array([signals.pulse_depth(time, vout, first + number * slot) for number in range(int(count))])
 
 
 def linearity(folder, parameters):
@@ -176,8 +171,7 @@ def timing_edges(time, tpulse, supply):
 
 def held_event(time, vout, vhold, photon):
     """Depth of vout below its idle level and the held amplitude 290 ns later."""
-    idle = signals.mean_over(time, vout, photon - 20e-9, photon - 1e-9)
-    depth, _ = signals.negative_peak(time, vout, photon, photon + 30e-9, idle)
+    depth = signals.pulse_depth(time, vout, photon)
     held = signals.value_at(time, vhold, photon - 10e-9) - signals.value_at(time, vhold, photon + 290e-9)
     return depth, held
 

@@ -40,6 +40,12 @@ def negative_peak(t, y, start, stop, baseline):
     return float(baseline - y[index]), float(t[index])
 
 
+def pulse_depth(t, y, photon):
+    """Depth below the mean of the 20 ns before the photon, within 30 ns after it."""
+    idle = mean_over(t, y, photon - 20e-9, photon - 1e-9)
+    return negative_peak(t, y, photon, photon + 30e-9, idle)[0]
+
+
 def falling_crossing(t, y, level, after):
     """First time after `after` at which y falls through level, and the slope there."""
     t, y = _check(t, y)

@@ -43,6 +43,10 @@ def prepare(folder, root, header, netlist):
 
 def run_deck(folder, root, deck, minutes):
     shutil.copyfile(os.path.join(root, "model", deck), os.path.join(folder, deck))
+    return run_ngspice(folder, deck, minutes)
+
+
+def run_ngspice(folder, deck, minutes):
     log = os.path.join(folder, deck.replace(".sp", ".log"))
     with open(log, "w") as handle:
         try:
@@ -125,11 +129,7 @@ def step_cells(folder, values):
 # PHOTOELECTRONS
 def peak(folder, name):
     plot = rawfile.single(os.path.join(folder, name))
-    time = np.real(plot["time"])
-    vout = np.real(plot["v(vout)"])
-    idle = signals.mean_over(time, vout, PHOTON - 20e-9, PHOTON - 1e-9)
-    depth, _ = signals.negative_peak(time, vout, PHOTON, PHOTON + 30e-9, idle)
-    return depth, time, vout - idle
+    return signals.pulse_depth(np.real(plot["time"]), np.real(plot["v(vout)"]), PHOTON)
 
 
 def draw(path, edges, counts, smoothed, spe, corner):
@@ -166,12 +166,12 @@ def simulate(folder, root, header, netlist):
 
     prepare(transistors, root, header, netlist)
     run_deck(transistors, root, "spe_transistors.sp", 15)
-    transistor_peak, _, _ = peak(transistors, "spe_1.raw")
+    transistor_peak = peak(transistors, "spe_1.raw")
 
     prepare(model, root, header, None)
     model_cells(model, netlist, values)
     run_deck(model, root, "spe_model.sp", 15)
-    model_peak, _, _ = peak(model, "spe_1.raw")
+    model_peak = peak(model, "spe_1.raw")
     print(f"spe_transistors_mv = {transistor_peak * 1e3:.6g}")
     print(f"spe_model_mv = {model_peak * 1e3:.6g}")
     print(f"spe_error_pct = {abs(model_peak / transistor_peak - 1) * 100:.6g}")
@@ -186,9 +186,9 @@ def draw_spectrum(folder, events, seed, plot, corner):
     steps = os.path.join(folder, "steps")
     noise = rawfile.single(os.path.join(folder, "transistors", "noise_spectrum.raw"))
     noise_rms = signals.integrated_rms(np.real(noise["frequency"]), np.real(noise["onoise_spectrum"]))
-    peaks = [0.0] + [peak(steps, f"spe_{count}.raw")[0] for count in range(1, 7)]
-    rq_slope = (peak(steps, "spe_rq.raw")[0] / peaks[1] - 1) / RQ_STEP
-    breakdown_slope = (peak(steps, "spe_breakdown.raw")[0] / peaks[1] - 1) / BREAKDOWN_STEP
+    peaks = [0.0] + [peak(steps, f"spe_{count}.raw") for count in range(1, 7)]
+    rq_slope = (peak(steps, "spe_rq.raw") / peaks[1] - 1) / RQ_STEP
+    breakdown_slope = (peak(steps, "spe_breakdown.raw") / peaks[1] - 1) / BREAKDOWN_STEP
     print(f"spe_model_steps_mv = {peaks[1] * 1e3:.6g}")
     print(f"noise_estimate_mv = {noise_rms * 1e3:.6g}")
     print(f"rq_slope = {rq_slope:.6g}")

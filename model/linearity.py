@@ -4,6 +4,9 @@ import shutil
 import subprocess
 import sys
 
+from measure.signals import MeasureError
+from model.bench import run_ngspice
+
 
 def main(arguments):
     if len(arguments) != 1:
@@ -25,10 +28,10 @@ def main(arguments):
     with open(os.path.join(folder, "run.sp"), "w") as handle:
         handle.write(f"{title}, model amplifier\n.include header.spice\n.include cells.spice\n{body}")
 
-    with open(os.path.join(folder, "run.log"), "w") as log:
-        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    if done.returncode != 0:
-        print(f"ngspice failed in {folder} (see run.log)", file=sys.stderr)
+    try:
+        run_ngspice(folder, "run.sp", 30)
+    except MeasureError as error:
+        print(error, file=sys.stderr)
         return 1
     environment = dict(os.environ, SIGNOFF_DIR=folder)
     return subprocess.run([sys.executable, "-m", "measure.post", "linearity"], env=environment).returncode

@@ -92,6 +92,7 @@ The block figures (transimpedance, bandwidth, range change, hold timing) are in 
   | `vref` trunk between the `vss` and `vdd` trunks | 0.019 | none found |
 
   The layout script now draws `vref` between the supply trunks and `hiz` just right of `vdd`. `low_off` to `vref` fell to 0.087 fF, `vref` gained about 15 fF to `vdd`, and the drawn amplifier kept its bandwidth (82.0 MHz at ss_hot, `signoff run signoff/cfa_tia.toml`, SIGNOFF PASS). The rest (about 0.02 mV) comes from the reset asserted with the range change, the input buffer and the supply together, and was not split further.
+- **bias_kick rows not measured.** Once the bench SiPM took its breakdown as a cell parameter, so that the model bench can step it, the bias_kick post found no breakdown in the deck, and its three rows gave no value at every corner (`make test` on the project). The bias_kick deck now sets the breakdown it fires at and passes it to its branches, and the post accepts cell parameters after the photon time.
 
 ## Open points
 
