@@ -100,6 +100,7 @@ datasheet: setup layout model $(MODEL_RUN)/steps/spe_1.raw
 	signoff sim bench/datasheet.toml datasheet_second_pulse --corner tt --samples 0 --out $(DATASHEET_OUT)/second_pulse_tt
 	signoff sim bench/datasheet.toml datasheet_threshold --corner tt,ss_hot,ss_cold,ff_cold --samples 0 --out $(DATASHEET_OUT)/threshold_corners
 	signoff sim bench/datasheet.toml datasheet_threshold --corner tt --samples 16 -j 2 --out $(DATASHEET_OUT)/threshold_mismatch
+	signoff sim bench/datasheet_rc.toml datasheet_threshold --corner tt --samples 0 --out $(DATASHEET_OUT)/threshold_rc_tt
 	python3 -m measure.plots datasheet
 	python3 -m measure.area
 	PYTHONPATH=. python3 model/bench.py --from-run $(MODEL_RUN) --plot doc/plots/spectrum.png

@@ -148,9 +148,10 @@ run on the circuit as built.
        9.4 mV of the anode over 16 samples, and function_mismatch is met.
        The replica and a single reference leg for vref and vref_thr remove the systematic part.
        The auto-zero of the comparator during reset was reviewed and not built (see the review of
-       the comparator auto-zero below). A larger, cascoded preamp pair with a gain of about 14 now
-       gives one pulse in 13 of 16 samples (single_low bench, ``signoff sim --samples 16``, tt,
-       extracted amplifier). Three further attempts are recorded in the comparator's design note;
+       the comparator auto-zero below). A larger, cascoded preamp pair with a gain of about 14
+       gave one pulse in 13 of 16 samples (single_low bench, ``signoff sim --samples 16``, tt,
+       extracted amplifier), and 11 of 16 on the present layout, whose extraction draws other
+       mismatch values for the same seeds. Three further attempts are recorded in the comparator's design note;
        the best reached 16 of 16 and was not kept, because it missed other rows.
      - own rows single_low_mismatch and single_low_hold_mismatch (listed in signoff/pending),
        function_mismatch
@@ -375,10 +376,16 @@ Review of the work plan for corners, layout and model
      - The layout script calculates it: 2.24 ohm in the low range and 8.93 ohm in the high range
        at typical metal (3.48 and 14.76 ohm at the high end), most of it in the vias at the rppd
        ends. The paths were shortened with it counted. The amplifier's own configuration
-       simulates the rc extraction, which reads 1983 / 246.4 ohm at tt, within 1 ohm of that sum.
+       simulates the rc extraction, which reads 1985 / 246.5 ohm at tt, within 1 ohm of that sum.
        The channel benches keep the capacitance-only extraction, which runs three times faster.
      - row bw_high of the amplifier's configuration (rc extraction); channel zt rows; listed in
        signoff/pending (feedback_wiring)
+   * - D6
+     - Around the rc extraction the anode idled 4.4 mV high, and one low-range photoelectron went
+       uncounted.
+     - serious
+     - Input-pair gates and xmp1's well fed apart from the followers' bias current.
+     - linearity rows of the amplifier's configuration
 
 Review of the comparator auto-zero
 ----------------------------------

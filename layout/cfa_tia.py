@@ -14,10 +14,10 @@ MOS = [
     # name     type  w      l     ng  drain   gate    source  body    copies
     ("xmn1",   "n",  20,    0.5,  4,  "vdd",  "vref", "gp",   "vss"),
     ("xmn1b",  "n",  100,   1,    25, "gp",   "vbn",  "vss",  "vss"),
-    ("xmp1",   "p",  28.8,  0.5,  6,  "vss",  "vref", "gn",   "gn"),
+    ("xmp1",   "p",  28.8,  0.5,  6,  "vss",  "vref", "gn",   "gn_feed"),
     ("xmp1b",  "p",  250,   1,    25, "gn",   "vbp",  "vdd",  "vdd"),
-    ("xmn2",   "n",  80,    0.5,  16, "dn",   "gn",   "anode", "vss"),
-    ("xmp2",   "p",  160,   0.5,  32, "dp",   "gp",   "anode", "anode"),
+    ("xmn2",   "n",  80,    0.5,  16, "dn",   "gn_feed", "anode", "vss"),
+    ("xmp2",   "p",  160,   0.5,  32, "dp",   "gp_feed", "anode", "anode"),
     ("xmt1",   "p",  10,    0.5,  1,  "xt",   "dn",   "st1",  "vdd",  20),
     ("xmt2",   "p",  15,    0.5,  1,  "dn",   "vcpl", "xt",   "vdd",  20),
     ("xmt3",   "p",  10,    0.5,  1,  "yt",   "dn",   "st3",  "vdd",  20),
@@ -84,8 +84,8 @@ RPPD = [
 
 CMIM = [
     # name    w     l     top plate  bottom plate
-    ("xcgn",  18,   18,   "anode",   "gn"),
-    ("xcgp",  18,   18,   "anode",   "gp"),
+    ("xcgn",  18,   18,   "anode",   "gn_feed"),
+    ("xcgp",  18,   18,   "anode",   "gp_feed"),
     ("xct1",  44.7, 44.7, "st1",     "vdd"),
     ("xct3",  44.7, 44.7, "st3",     "vdd"),
     ("xcb1",  44.7, 44.7, "sb1",     "vss"),
@@ -100,6 +100,13 @@ CMIM = [
 ]
 
 PORTS = ["vdd", "vss", "anode", "vref", "range_high", "vout", "fb", "vbn", "vbp"]
+
+# The input followers' bias currents (250 uA in gn, 240 uA in gp) must not
+# flow along the wire that the input pair's gates or xmp1's well see, or the
+# anode idles about 4 mV off the schematic. Each gate feed is therefore drawn
+# as a net of its own, with a trunk of its own, and touches its net only at
+# the follower's source strips.
+FEEDS = {"gn_feed": "gn", "gp_feed": "gp"}
 
 # PLACEMENT
 # Rows of the transistor column, bottom to top. An item is (device, fingers,
@@ -146,8 +153,8 @@ ROWS = [
                                                  "xdp1", "xdp2")]),
     dict(name="diamond_pmos", type="p",
          items=[("xmp2", 16, "below"), WELL_GAP, ("xmp1", 6, "above"), WELL_GAP, ("xmp2", 16, "below")],
-         tracks=[("anode", 0.6, 0.5), ("dp", 1.6, 0.4), ("vss", 2.6, 0.5), ("gn", 3.6, 0.4),
-                 ("anode", 4.4, 0.4)]),
+         tracks=[("anode", 0.6, 0.5), ("dp", 1.3, 0.4), ("vss", 2.05, 0.5), ("gn", 2.8, 0.4),
+                 ("gn_feed", 3.5, 0.4), ("anode", 4.4, 0.4)]),
     dict(name="bias_nmos", type="n",
          items=[("xqbb", 1, "below"), ("xstb", 2, "below"), ("xmn1b", 25, "below"), ("xmn3b", 4, "below")],
          tracks=[("vcnl", 0.35, 0.29), ("rbb", 1.35, 0.29), ("vss", 2.0, 0.29), ("gp", 2.6, 0.29),
@@ -182,8 +189,8 @@ ROWS = [
                  ("gn", 4.6, 0.5), ("op", 5.6, 0.5), ("vcpl", 6.6, 0.5), ("vdd", 8.0, 0.5),
                  ("op", 9.0, 0.5), ("vdd", 11.0, 0.6), ("op", 13.0, 0.6)]),
     dict(name="diamond_nmos", type="n", items=diamond_nmos(),
-         tracks=[("anode", 0.6, 0.5), ("dn", 1.6, 0.4), ("vdd", 2.6, 0.5), ("gp", 3.6, 0.4),
-                 ("anode", 4.5, 0.5)]),
+         tracks=[("anode", 0.6, 0.5), ("dn", 1.3, 0.4), ("vdd", 2.05, 0.5), ("gp", 2.8, 0.4),
+                 ("gp_feed", 3.5, 0.4), ("anode", 4.5, 0.5)]),
 ]
 
 # Passive column, bottom to top, right of the channel. Every head drops or
@@ -206,7 +213,8 @@ PASSIVE_ANCHOR = ("compensation_caps", "output_nmos")  # xcc sits level with the
 CHANNEL = [
     ("fl", 8.0), ("fb", 6.0), ("vout", 3.0), ("fh", 4.0), ("anode", 8.0), ("vss", 3.0),
     ("vref", 0.6), ("vdd", 3.0), ("hiz", 0.6), ("on", 0.6), ("op", 0.6), ("cfree", 0.6), ("dn", 0.6),
-    ("dp", 0.6), ("gn", 0.6), ("gp", 0.6), ("xt", 0.6), ("yt", 0.6), ("xb", 0.6), ("yb", 0.6),
+    ("dp", 0.6), ("gn", 0.6), ("gp", 0.6), ("gn_feed", 0.6), ("gp_feed", 0.6), ("xt", 0.6),
+    ("yt", 0.6), ("xb", 0.6), ("yb", 0.6),
     ("st1", 1.0), ("st3", 1.0), ("sb1", 1.0), ("sb3", 1.0), ("vcpl", 0.6), ("vcnl", 0.6),
     ("rtb", 0.6), ("rbb", 0.6), ("nsel", 0.6), ("nslow", 0.6), ("late", 0.6), ("high_ond", 0.6),
     ("high_offd", 0.6), ("low_ond", 0.6), ("low_offd", 0.6), ("high_on", 0.6), ("high_off", 0.6),
@@ -272,14 +280,14 @@ class Drawing:
         self.top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x, y)))
         return cell
 
-    def cuts(self, via, x1, y1, x2, y2, net=None, size=0.19, space=0.22, enclosure=0.05):
-        """Fill a box with cuts, enclosed by the box on both metals."""
+    def cuts(self, via, x1, y1, x2, y2, net=None, size=0.19, space=0.22, enclosure=0.05, upper=None):
+        """Fill a box with cuts, enclosed by the box on both metals (upper names the top one's net)."""
         x1, x2 = sorted((x1, x2))
         y1, y2 = sorted((y1, y2))
         columns = int((x2 - x1 - 2 * enclosure + space) / (size + space) + 1e-6)
         rows = int((y2 - y1 - 2 * enclosure + space) / (size + space) + 1e-6)
         if columns > 3 and rows > 3 and space < 0.29:
-            return self.cuts(via, x1, y1, x2, y2, net, size, 0.29, enclosure)
+            return self.cuts(via, x1, y1, x2, y2, net, size, 0.29, enclosure, upper)
         if columns < 1 or rows < 1:
             raise ValueError(f"no room for {via} in ({x1:.3f}, {y1:.3f}; {x2:.3f}, {y2:.3f})")
         pitch = size + space
@@ -291,8 +299,9 @@ class Drawing:
                 y = snap(bottom + row * pitch)
                 self.box(via, x, y, x + size, y + size)
         if via in CUTS:
-            for metal in CUTS[via]:
-                self.box(metal, x1, y1, x2, y2, net)
+            lower, top = CUTS[via]
+            self.box(lower, x1, y1, x2, y2, net)
+            self.box(top, x1, y1, x2, y2, upper or net)
         return columns * rows
 
     def label(self, net, x, y, layer="Metal3"):
@@ -502,12 +511,12 @@ class Cell(Drawing):
                     continue
                 hits = 0
                 for net_name, y, size in row.get("tracks", []):
-                    if net_name != net or y - size / 2 < 0 or y + size / 2 > finger:
+                    if net not in (net_name, FEEDS.get(net_name)) or y - size / 2 < 0 or y + size / 2 > finger:
                         continue
                     centre = x + strip_x(index, length)
                     hits += self.cuts("Via1", centre - 0.145, origin_y + y - size / 2,
-                                      centre + 0.145, origin_y + y + size / 2, net)
-                    contacted.setdefault((net, y), []).append(centre)
+                                      centre + 0.145, origin_y + y + size / 2, net, upper=net_name)
+                    contacted.setdefault((net_name, y), []).append(centre)
                 if hits == 0:
                     sys.exit(f"cfa_tia.py: strip {index} of {chunk['name']} ({net}) meets no track "
                              f"in row {row['name']}")

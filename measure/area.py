@@ -2,7 +2,7 @@ import os
 import re
 import sys
 
-DRAWN_UM2 = {"cfa_tia": 1.1954e5}
+DRAWN_UM2 = {"cfa_tia": 1.2041e5}
 CELLS = ("bias_mirror", "cfa_tia", "le_comparator", "peak_stretcher", "adc_follower")
 KINDS = {"sg13_hv_nmos": "mos", "sg13_hv_pmos": "mos", "rppd": "rppd", "cap_cmim": "cap_cmim"}
 

@@ -144,10 +144,22 @@ def vout_amplitudes(folder, parameters):
     return np.array([signals.pulse_depth(time, vout, first + number * slot) for number in range(int(count))])
 
 
+def pulses_per_count(folder, parameters):
+    """Timing edges from each photon to 1 ns before the next one."""
+    first, slot, count, supply = need(parameters, "tfirst", "tslot", "events", "vdd")
+    plot = rawfile.single(os.path.join(folder, "linearity.raw"))
+    time, tpulse = np.real(plot["time"]), np.real(plot["v(tpulse)"])
+    photons = [first + number * slot for number in range(int(count))]
+    found, _ = events.edges_per_event(timing_edges(time, tpulse, supply), photons, slot - 1e-9)
+    return found
+
+
 def linearity(folder, parameters):
     counts, amplitudes = held_amplitudes(folder, parameters)
     for number, amplitude in zip(counts, amplitudes):
         emit(f"held_{number}pe_mv", amplitude * 1e3)
+    for number, found in zip(counts, pulses_per_count(folder, parameters)):
+        emit(f"pulses_{number}pe", found)
     emit("linearity_pct", signals.line_deviation_pct(counts, amplitudes))
 
     # The peak at vout before the stretcher, so a linear amplifier shows the SiPM's part.

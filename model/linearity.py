@@ -19,14 +19,17 @@ def main(arguments):
     root = os.getcwd()
     folder = os.path.join(arguments[0], "linearity")
     os.makedirs(folder, exist_ok=True)
-    for name in (".spiceinit", "header.spice", "cells.spice"):
+    for name in (".spiceinit", "cells.spice"):
         shutil.copyfile(os.path.join(source, name), os.path.join(folder, name))
 
-    # The bench's title stays first, and the corner and netlist follow it.
+    # The bench's title stays first and the corner follows it inline, because
+    # the post reads the supply from the deck that ran.
+    with open(os.path.join(source, "header.spice")) as handle:
+        header = handle.read()
     with open(os.path.join(root, "bench", "linearity.sp")) as handle:
         title, body = handle.read().split("\n", 1)
     with open(os.path.join(folder, "run.sp"), "w") as handle:
-        handle.write(f"{title}, model amplifier\n.include header.spice\n.include cells.spice\n{body}")
+        handle.write(f"{title}, model amplifier\n{header}.include cells.spice\n{body}")
 
     try:
         run_ngspice(folder, "run.sp", 30)

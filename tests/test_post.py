@@ -1,6 +1,8 @@
+import numpy as np
 import pytest
 
 from measure import post, signals
+from rawwriter import write_raw
 
 
 def test_spice_numbers():
@@ -36,3 +38,41 @@ def test_post_with_missing_raw_file_fails(monkeypatch, tmp_path, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main(["tia_ac"]) == 1
     assert "tia_ac_high.raw" in capsys.readouterr().err
+
+
+# HELD PEAK LINEARITY
+def linearity_run(folder, held, edges):
+    """Eight low-range counts as the linearity deck runs them, with known held steps and edges."""
+    first, slot, read_after, supply = 150e-9, 450e-9, 300e-9, 3.3
+    (folder / "run.sp").write_text(f".param tfirst=150n tslot=450n tread=300n events={len(held)}\n"
+                                   f".param vdd={supply}\n")
+    time = np.arange(0, first + len(held) * slot, 0.1e-9)
+    vhold = np.full_like(time, 2.28)
+    vout = np.full_like(time, 1.37)
+    tpulse = np.zeros_like(time)
+    for index, amplitude in enumerate(held):
+        photon = first + index * slot
+        vhold[(time >= photon + 10e-9) & (time < photon + read_after + 60e-9)] -= amplitude
+        vout[(time >= photon + 2e-9) & (time < photon + 8e-9)] -= 1.2 * amplitude
+    for edge in edges:
+        tpulse[(time >= edge) & (time < edge + 30e-9)] = supply
+    write_raw(folder / "linearity.raw", {"time": time, "v(vout)": vout, "v(vhold)": vhold,
+                                         "v(tpulse)": tpulse})
+
+
+def test_linearity_reads_each_count(monkeypatch, tmp_path, capsys):
+    counts = np.arange(1, 9)
+    held = 8.4e-3 * counts
+    held[0] = 0.09e-3  # a first count that is not held
+    photons = 150e-9 + (counts - 1) * 450e-9
+    edges = [photon + 3e-9 for photon in photons[1:]] + [photons[3] + 200e-9]
+    linearity_run(tmp_path, held, edges)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["linearity"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["held_1pe_mv"]) == pytest.approx(0.09, rel=1e-3)
+    assert float(printed["held_8pe_mv"]) == pytest.approx(67.2, rel=1e-3)
+    assert [float(printed[f"pulses_{count}pe"]) for count in counts] == [0, 1, 1, 2, 1, 1, 1, 1]
+    assert float(printed["linearity_pct"]) == pytest.approx(signals.line_deviation_pct(counts, held), rel=1e-4)
+    assert float(printed["linearity_pct"]) > 90
+    assert float(printed["vout_linearity_pct"]) == pytest.approx(float(printed["linearity_pct"]), rel=1e-3)

@@ -26,7 +26,7 @@ Each block has its own pair of bias lines from a cascoded local leg of `bias_mir
 | `peak_stretcher` | 500 ohm and 1 pF low-pass at the input, two-stage Miller OTA (16 pF) driving a sink on its own follower node, NMOS rectifier to the 1 pF hold capacitor, armed current of about 0.5 uA cut by the arm latch, reset by a steered 20 uA, cascodes that keep its swinging nodes off the bias lines |
 | `adc_follower` | PMOS source follower in its own n-well driving the 2 pF ADC load |
 
-`cells/sipm_channel.spice` wires the five cells. Each cell is one hand-written SPICE subcircuit, with the reason for each size beside the device. `layout/cfa_tia.py` draws the amplifier from the kit's PCells (303 x 394 um).
+`cells/sipm_channel.spice` wires the five cells. Each cell is one hand-written SPICE subcircuit, with the reason for each size beside the device. `layout/cfa_tia.py` draws the amplifier from the kit's PCells (306 x 394 um).
 
 ## Pins
 
@@ -36,7 +36,7 @@ Each block has its own pair of bias lines from a cascoded local leg of `bias_mir
 | anode | in | `vref`, about 1.35 V at tt | SiPM anode, CFA inverting input |
 | ibias | in | 20 uA into the pin | bias from the board |
 | range_high | in | 0 / vdd | 1 selects 2 kohm, 0 selects 250 ohm |
-| threshold | in | 0 to 50 uA out of the pin | threshold depth below the idle level, about 2.17 mV per uA at tt |
+| threshold | in | 0 to 50 uA out of the pin | threshold depth below the idle level, about 2.19 mV per uA at tt |
 | reset | in | 0 / vdd | 1 clears the hold and re-arms; hold it through power-up, and across a range change until 0.5 us after it |
 | vout | out | analog | transimpedance voltage |
 | vhold | out | analog, 2 pF load | held peak for the ADC |
@@ -50,36 +50,36 @@ In the channel the amplifier `cfa_tia` is simulated from its capacitance-only ex
 |---|---|---|---|---|
 | Transimpedance, high range | 1700 to 2300 ohm | 1975 | 1766 (ff_cold) to 2219 (ss_hot) | met |
 | Transimpedance, low range | 212.5 to 287.5 ohm | 244.1 | 218.2 (ff_cold) to 277.2 (ss_hot) | met |
-| Transimpedance under mismatch, high / low | as above | | 1966 to 1990 / 243.5 to 248.0 (16 samples) | met |
+| Transimpedance under mismatch, high / low | as above | | 1970 to 1987 / 242.3 to 246.1 (16 samples) | met |
 | -3 dB bandwidth, high range | at least 80 MHz (stretch 150) | 112 | 86.3 (ss_hot) to 137 (ff_cold) | met, stretch missed |
 | Peaking, high / low range | at most 1 dB | 0.07 / 0.00 | up to 0.20 / 0.38 (ff_cold) | met |
-| Output noise over the SPE peak, high range (.noise estimate) | at most 3% | 0.97 | up to 1.10 (ss_hot) | met |
-| Jitter sigma at half a photoelectron (.noise estimate over slope) | at most 50 ps (stretch 25) | 17.7 | 13.9 (ff_cold) to 23.9 (ss_hot) | met, stretch met |
-| Held peak linearity, 1 to 8 PE, low range | at most 3% | 1.66 | tt only | met |
+| Output noise over the SPE peak, high range (.noise estimate) | at most 3% | 0.97 | up to 1.11 (ss_hot) | met |
+| Jitter sigma at half a photoelectron (.noise estimate over slope) | at most 50 ps (stretch 25) | 17.8 | 13.9 (ff_cold) to 24.0 (ss_hot) | met, stretch met |
+| Held peak linearity, 1 to 8 PE, low range | at most 3% | 1.65 | tt only | met |
 | Power, high / low range | at most 18 mW | 17.74 / 17.76 | tt only | met |
 | Timing pulses, 1 PE high range and 8 PE low range | exactly 2 | 2 | 2 at every corner and in all 16 samples | met |
-| Held over vout peak, 1 PE high range | 0.7 to 1.1 | 0.843 | 0.803 (ss_hot) to 0.892 | met |
-| Held over vout peak, 8 PE low range | 0.7 to 1.1 | 0.832 | 0.781 (ss_hot) to 0.886 | met |
+| Held over vout peak, 1 PE high range | 0.7 to 1.1 | 0.844 | 0.804 (ss_hot) to 0.893 | met |
+| Held over vout peak, 8 PE low range | 0.7 to 1.1 | 0.833 | 0.782 (ss_hot) to 0.887 | met |
 | Held output after reset | at most 3% | 0.08 | up to 0.10 (ss_hot) | met |
 | Phase margin, amplifier high / low range (double injection) | at least 45 deg | 61.4 / 63.2 | from 59.0 / 59.9 (ff_cold) | met |
 | Phase margin, stretcher, worse of armed and tracking | at least 45 deg | 59.9 | from 57.0 (ff_cold) | met |
 | Settling after a supply ramp and a range change | at most 5 us | 1.01 | 1.005 to 1.008 | met |
-| SPE peak of the model against the transistors, high range | within 10% | 3.06 | 1.90 (ff_cold) to 5.40 (ss_hot) | met |
+| SPE peak of the model against the transistors, high range | within 10% | 3.07 | 1.93 (ff_cold) to 5.37 (ss_hot) | met |
 | Valley over the second peak of the spectrum, mean of 3 photons (model) | at most 0.5 | 0 | 0 at every corner | met |
 
-The channel's transimpedance reads low by the metal and vias in series with each feedback path, which the capacitance-only extraction leaves out. The drawn amplifier's own configuration (`signoff run signoff/cfa_tia.toml`, SIGNOFF PASS) simulates the rc extraction with the same SiPM and load. It reads 1983 / 246.4 ohm at tt and 1774 to 2226 / 220.5 to 279.4 ohm over the corners (high / low range), with 81.8 MHz of high-range bandwidth at ss_hot. The layout script's own sum of that wiring is 2.24 ohm (low range) and 8.93 ohm (high range) at typical metal. The channel keeps the capacitance-only extraction because the rc netlist makes the channel bench three times slower.
+The channel's transimpedance reads low by the metal and vias in series with each feedback path, which the capacitance-only extraction leaves out. The drawn amplifier's own configuration (`signoff run signoff/cfa_tia.toml`, SIGNOFF PASS) simulates the rc extraction with the same SiPM and load. It reads 1985 / 246.5 ohm at tt and 1776 to 2228 / 220.6 to 279.5 ohm over the corners (high / low range), with 84.5 MHz of high-range bandwidth at ss_hot. The same configuration runs the linearity deck with the whole channel around the rc extraction, where wire drops in the amplifier reach the idle level that the comparator's replica must match. There the held-peak linearity reads 1.30% and one low-range photoelectron gives one timing pulse (its own rows linearity and linearity_1pe_pulses). The layout script's own sum of that wiring is 2.24 ohm (low range) and 8.93 ohm (high range) at typical metal. The channel keeps the capacitance-only extraction because the rc netlist makes the channel bench three times slower.
 
 The project's own rows, from the same run:
 
 - A range change gives no `tpulse` edge at tt, ss_cold and ff_cold in either direction (largest `vout` excursion +18.3 mV going to the low range and -3.6 mV going to the high range at tt). At ss_hot one edge comes going to the low range, so reset must be held across the change as the pin table says. After the change and its reset one photoelectron is counted and held at every corner.
 - One event gives exactly one timing pulse from 1 to 30 PE in the high range (23.5 and 10 uA) and from 1 to 60 PE in the low range (3 uA) at every corner.
 - `vref` moves by at most 0.015 mV after a timing pulse and 0.007 to 0.019 mV after a range change, and the charge read from `vout` after one photoelectron is 99.8% of the SiPM charge times the transimpedance.
-- The held value is flat within 1% from 8.3 to 37.0 ns after the photon on, over the corners (1 and 8 PE, high range, rows hold_flat_1pe and hold_flat_8pe).
-- Under mismatch, 3 of 16 samples miss one low-range photoelectron at the 3 uA threshold (rows single_low_mismatch and single_low_hold_mismatch, open). The comparator's larger preamp pair took this from 10 of 16; the attempts are in `doc/notes/le_comparator.md`.
+- The held value is flat within 1% from 8.3 to 37.1 ns after the photon on, over the corners (1 and 8 PE, high range, rows hold_flat_1pe and hold_flat_8pe).
+- Under mismatch, 5 of 16 samples miss one low-range photoelectron at the 3 uA threshold (rows single_low_mismatch and single_low_hold_mismatch, open). The attempts are in `doc/notes/le_comparator.md`, which also says why these 16 samples differ from those of the layout before.
 
 At the kit's skewed corners sf and fs, `signoff run signoff/skew.toml` meets its three rows (pulses, missed photons, held ratio). `make crossings` runs each block's shortest bench at the crossings of the specification's ranges, and `doc/crossings.md` records them. On the present cells every row is met at every crossing.
 
-The Verilog-A model of the amplifier (`model/cfa_tia.va`) takes its parameters at each corner from closed-loop runs of the extracted amplifier, which the command bench `model` fits with scipy (`model/bench.py`, notes in `doc/notes/model.md`). The fitted model also has rows of its own, bandwidth (83.4 MHz at ss_hot) and peaking, held to the high range's limits. `doc/datasheet.md` gives the pins, the operating rules, the figures per corner and the temperature coefficients.
+The Verilog-A model of the amplifier (`model/cfa_tia.va`) takes its parameters at each corner from closed-loop runs of the extracted amplifier, which the command bench `model` fits with scipy (`model/bench.py`, notes in `doc/notes/model.md`). The fitted model also has rows of its own, bandwidth (83.3 MHz at ss_hot) and peaking, held to the high range's limits. `doc/datasheet.md` gives the pins, the operating rules, the figures per corner and the temperature coefficients.
 
 The plots below come from `make plots`, which runs the three benches at tt and draws them with `measure/plots.py`.
 
@@ -117,6 +117,6 @@ Both make a Python environment in `build/venv` (numpy, scipy, pytest, matplotlib
 | `bench/` | ngspice decks, the bench SiPM, board pins and loads |
 | `model/` | the Verilog-A amplifier model, the decks of the model bench and its script |
 | `measure/` | Python that reads ngspice raw files and prints the figures the decks can't, the model fit and the spectrum |
-| `signoff/` | `channel.toml` (the specification's rows, with the locked limits in `channel.limits.toml`), `cfa_tia.toml` (the drawn amplifier, kind analog), `skew.toml` (the channel at the kit's sf and fs corners), `crossings/` (outside CI), `pending` |
+| `signoff/` | `channel.toml` (the specification's rows, with the locked limits in `channel.limits.toml`), `cfa_tia.toml` (the drawn amplifier, kind analog, with the channel's linearity deck around its rc extraction), `skew.toml` (the channel at the kit's sf and fs corners), the locked rows of the four blocks not drawn yet (`*.limits.toml`), `crossings/` (outside CI), `pending` |
 | `tests/` | pytest, with decks in `cases/` and planted faults in `faults/` |
 | `doc/` | datasheet, design review, design notes of each block and of the model, plots |

@@ -30,11 +30,10 @@ The rows are the specification's limits. In addition, `vref` is held to the anod
 
 ## Results on the present cells
 
-The figures below come from two runs on the present cells, with the amplifier extracted and every other block as a schematic. The first ran the bias, follower and amplifier benches, and the second the comparator and stretcher benches once the comparator's preamp had its cross-coupled loads:
+The figures below come from one run of `make crossings` on the present cells, with the amplifier extracted and every other block as a schematic:
 
 ```
-signoff sim signoff/crossings/blocks.toml bias_start follower_dc tia_ac -j 2 --out build/signoff/crossings
-signoff sim signoff/crossings/blocks.toml single_low channel -j 3 --out build/signoff/crossings_final
+signoff sim signoff/crossings/blocks.toml bias_start follower_dc tia_ac single_low channel -j 2 --out build/signoff/crossings
 ```
 
 Every row of the five benches is met at every crossing. Each operating point converged by gmin stepping, none through the transient fallback. Settling times count from the end of the supply ramp. The three NMOS lines are copies of one leg and read the same level, as do the three PMOS lines.
@@ -42,41 +41,41 @@ Every row of the five benches is met at every crossing. Each operating point con
 | Figure | ss_cold_3v63 | ff_hot_2v97 | ff_hot_3v63 | ss_bcs_cold | ss_bcs_hot | ff_wcs_cold | ff_wcs_hot |
 |---|---|---|---|---|---|---|---|
 | `vref` (V) | 1.4773 | 1.2326 | 1.2344 | 1.2089 | 1.2318 | 1.4780 | 1.5056 |
-| `vref` settling (us) | 0.196 | 0.155 | 0.172 | 0.143 | 0.148 | 0.224 | 0.232 |
+| `vref` settling (us) | 0.203 | 0.158 | 0.175 | 0.146 | 0.151 | 0.229 | 0.238 |
 | `vbn_tia`, `vbn_cmp`, `vbn_str` (V) | 0.9052 | 0.7623 | 0.7625 | 0.9069 | 0.8656 | 0.8020 | 0.7600 |
-| `vbp_tia`, `vbp_cmp`, `vbp_str` (V) | 2.6486 | 2.1750 | 2.8347 | 1.9881 | 2.0602 | 2.7646 | 2.8363 |
+| `vbp_tia`, `vbp_cmp`, `vbp_str` (V) | 2.6486 | 2.1749 | 2.8346 | 1.9880 | 2.0601 | 2.7646 | 2.8362 |
 | `vbn_tia` settling (us) | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 | `vbp_tia` settling (us) | 0.004 | 0.006 | 0.011 | 0.000 | 0.010 | 0.004 | 0.012 |
-| `vbn_cmp` settling (us) | 0.001 | 0.002 | 0.008 | 0 | 0.008 | 0 | 0.010 |
+| `vbn_cmp` settling (us) | 0 | 0.001 | 0.005 | 0 | 0.006 | 0 | 0.005 |
 | `vbp_cmp` settling (us) | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 | `vbn_str` settling (us) | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 | `vbp_str` settling (us) | 0.009 | 0.011 | 0.019 | 0.000 | 0.011 | 0.009 | 0.021 |
-| supply current (mA) | 5.14 | 5.46 | 5.68 | 4.86 | 5.12 | 5.51 | 5.74 |
+| supply current (mA) | 5.23 | 5.55 | 5.74 | 4.96 | 5.21 | 5.59 | 5.81 |
 | follower gain, least | 0.991 | 0.991 | 0.991 | 0.990 | 0.990 | 0.991 | 0.991 |
 | follower shift at idle (V) | 1.026 | 0.811 | 0.819 | 1.022 | 0.959 | 0.878 | 0.814 |
 | zt high (ohm) | 2145 | 1811 | 1798 | 1788 | 1827 | 2138 | 2177 |
 | zt low (ohm) | 263.3 | 225.8 | 222.4 | 223.5 | 229.5 | 261.8 | 267.0 |
-| bandwidth high (MHz) | 91.2 | 129.7 | 132.0 | 127.0 | 120.5 | 92.7 | 95.8 |
-| peaking high (dB) | 0.01 | 0.41 | 0.47 | 0.21 | 0.54 | 0.01 | 0.04 |
-| peaking low (dB) | 0.00 | 0.45 | 0.64 | 0.18 | 0.29 | 0.00 | 0.00 |
+| bandwidth high (MHz) | 91.7 | 129.9 | 132.2 | 127.3 | 120.6 | 93.3 | 96.4 |
+| peaking high (dB) | 0.01 | 0.46 | 0.52 | 0.24 | 0.60 | 0.01 | 0.04 |
+| peaking low (dB) | 0.00 | 0.48 | 0.68 | 0.21 | 0.32 | 0.00 | 0.00 |
 | single_low pulses | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
-| single_low held ratio | 0.904 | 0.727 | 0.737 | 0.871 | 0.749 | 0.926 | 0.805 |
+| single_low held ratio | 0.899 | 0.725 | 0.731 | 0.867 | 0.751 | 0.906 | 0.791 |
 | channel pulses | 2 | 2 | 2 | 2 | 2 | 2 | 2 |
-| hold_high | 0.890 | 0.755 | 0.754 | 0.882 | 0.754 | 0.899 | 0.800 |
-| hold_low | 0.886 | 0.732 | 0.731 | 0.870 | 0.725 | 0.900 | 0.788 |
+| hold_high | 0.890 | 0.754 | 0.754 | 0.880 | 0.753 | 0.897 | 0.800 |
+| hold_low | 0.886 | 0.731 | 0.730 | 0.869 | 0.726 | 0.898 | 0.788 |
 | reset (%) | 0.01 | 0.09 | 0.09 | 0.07 | 0.10 | 0.08 | 0.18 |
 
 The extraction carries no wire resistance. The typical wiring of the feedback paths (8.9 ohm high, 2.2 ohm low, from the layout script) adds to the transimpedance above, which leaves the lowest low-range figure at about 224.6 ohm (ff_hot_3v63) against 212.5 ohm.
 
-The held ratios are lowest at 85 C with bcs passives (0.725 in the low range at ss_bcs_hot), where the stretcher captures the fast peak least well. One low-range photoelectron at 3 uA is counted at every crossing, including ss_bcs_hot, where the earlier comparator missed it.
+The held ratios are lowest at 85 C with bcs passives (0.725 for one low-range photoelectron at ff_hot_2v97, 0.726 in the channel's low range at ss_bcs_hot), where the stretcher captures the fast peak least well. One low-range photoelectron at 3 uA is counted at every crossing, including ss_bcs_hot, where the earlier comparator missed it.
 
 ## High-range peaking at hot crossings with bcs passives
 
-On the earlier cells the high range peaked 1.24 to 1.41 dB at ff_hot_2v97, ff_hot_3v63 and ss_bcs_hot (see the history below). On the present cells the extracted amplifier peaks 0.41, 0.47 and 0.54 dB there, so the row is met with 0.46 dB to spare and the amplifier needs no change.
+On the earlier cells the high range peaked 1.24 to 1.41 dB at ff_hot_2v97, ff_hot_3v63 and ss_bcs_hot (see the history below). On the present cells the extracted amplifier peaks 0.46, 0.52 and 0.60 dB there, so the row is met with 0.40 dB to spare and the amplifier needs no change.
 
 The schematic of the present amplifier still peaks 1.10 dB at ss_bcs_hot (0.93 and 0.98 dB at the two ff_hot crossings). Its wire loads were removed when it was drawn, and the drawing adds about 0.14 pF at `hiz` beside the 0.5 pF of `xcc`. With 166 fF of `cparasitic` at `hiz` the schematic gives 0.35 dB there. The schematic alone is therefore not a valid view of the compensation. These figures come from hand ngspice runs of the `tia_ac` deck of the run above, with the extracted `cfa_tia` replaced by `cells/cfa_tia.spice`.
 
-To find where the peaking comes from, the project reran the `tia_ac` deck and the amplifier loops of the stability deck (`bench/stability.sp`, double injection between `vout` and `fb`) by hand at ss and ff with the passives and the temperature changed one at a time. The amplifier is extracted in every run, and the figures come from `measure.post tia_ac` and `measure.post stability`.
+The hand runs below were made before the repair of the amplifier's input-buffer wiring, and the crossings above now read up to 0.06 dB more peaking than they did then. To find where the peaking comes from, the project reran the `tia_ac` deck and the amplifier loops of the stability deck (`bench/stability.sp`, double injection between `vout` and `fb`) by hand at ss and ff with the passives and the temperature changed one at a time. The amplifier is extracted in every run, and the figures come from `measure.post tia_ac` and `measure.post stability`.
 
 | MOS, supply | rppd | cap_cmim | Temperature (C) | zt high (ohm) | bw high (MHz) | peaking high / low (dB) | crossover (MHz) | phase margin (deg) | -180 deg at (MHz) |
 |---|---|---|---|---|---|---|---|---|---|
@@ -97,7 +96,7 @@ The first row is the signed-off ss_hot corner, the ff row at -20 C is ff_cold an
 - **Heat lowers the second pole.** With bcs passives at ss, the crossover falls only from 63 to 60 MHz from -20 to 85 C, while the -180 deg frequency falls from 182 to 158 MHz. The phase margin then drops from 58.7 to 56.0 deg and the peaking rises from 0.21 to 0.54 dB.
 - **The second pole sits at the anode.** It is the SiPM's 5.3 pF at the anode against the output resistance of the input diamond in parallel with the feedback path. With the bench SiPM halved to 200 cells (a check only, not a bench change) the -180 deg frequency at ss_bcs_hot moves from 158 to 196 MHz, the phase margin from 56.0 to 61.7 deg, and the peaking falls to 0.03 dB. The diamond's transconductance falls with heat, which fits this pole being lowest at 85 C.
 
-Peaking and the ss_hot bandwidth pull the compensation in opposite directions. With `xcc` raised from 0.5 to about 0.6 pF (18.25 to 20 um square) the peaking at ss_bcs_hot falls to 0.21 dB (0.14 and 0.19 dB at the ff_hot crossings), but the bandwidth at ss_hot falls from 85.7 to 74.8 MHz against the 80 MHz row (hand runs of the same deck, extracted). The present 0.5 pF meets both, with 5.7 MHz of bandwidth at ss_hot and 0.46 dB of peaking at the crossings to spare.
+Peaking and the ss_hot bandwidth pull the compensation in opposite directions. With `xcc` raised from 0.5 to about 0.6 pF (18.25 to 20 um square) the peaking at ss_bcs_hot falls to 0.21 dB (0.14 and 0.19 dB at the ff_hot crossings), but the bandwidth at ss_hot falls from 85.7 to 74.8 MHz against the 80 MHz row (hand runs of the same deck, extracted). The present 0.5 pF meets both, with 6.3 MHz of bandwidth at ss_hot (run CI) and 0.40 dB of peaking at the crossings to spare.
 
 The amplifier loops at the crossings, from the same hand runs of the stability deck, keep at least 56.0 deg of phase margin and 10.7 dB of gain margin.
 

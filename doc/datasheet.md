@@ -67,7 +67,7 @@ Every figure below names its view and its run.
 | View | Meaning |
 |---|---|
 | extracted C | `cfa_tia` from Magic's capacitance-only extraction of the drawn GDS, the other four blocks from their schematics with estimated wire loads. The extraction carries no wire resistance, so the transimpedance reads low by the feedback wiring (8.93 ohm high, 2.24 ohm low at typical metal, from the layout script). |
-| extracted RC | `cfa_tia` alone from its rc extraction, with the full bench SiPM and the channel's load on `vout` (configuration of the drawn amplifier) |
+| extracted RC | `cfa_tia` from its rc extraction (configuration of the drawn amplifier): alone with the full bench SiPM and the channel's load on `vout` (bench amplifier_ac), and inside the whole channel with the other four blocks from their schematics (linearity bench and run D14) |
 | model | the Verilog-A amplifier model and the spectrum drawn from it |
 
 | Run | Command (from the project root) | Folder |
@@ -86,10 +86,11 @@ Every figure below names its view and its run.
 | D11 | `signoff sim bench/datasheet.toml datasheet_second_pulse --corner tt --samples 0 -j 1 --out build/datasheet/second_pulse_tt` | build/datasheet/second_pulse_tt |
 | D12 | `signoff sim bench/datasheet.toml datasheet_threshold --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 1 --out build/datasheet/threshold_corners` | build/datasheet/threshold_corners |
 | D13 | `signoff sim bench/datasheet.toml datasheet_threshold --corner tt --samples 16 -j 2 --out build/datasheet/threshold_mismatch` | build/datasheet/threshold_mismatch |
+| D14 | `signoff sim bench/datasheet_rc.toml datasheet_threshold --corner tt --samples 0 --out build/datasheet/threshold_rc_tt` | build/datasheet/threshold_rc_tt |
 | M1 | `signoff sim signoff/channel.toml model --corner tt --out build/model/record`, the model bench of CI at tt, made by `make datasheet` | build/model/record |
 | M2 | `make spectrum-long` (100,000 events from a model run at tt) and `make model-linearity` | build/model/record |
 
-D1 to D13 are in the extracted C view. In the `--at temp` runs the corner keeps its process, supply and passives and only the temperature moves, so the ss run at -20 C is the ss_cold corner and the ff run at -20 C is ff_cold. `bench/datasheet.toml` is a short configuration that includes `signoff/channel.toml` and adds three datasheet benches: the decks `bench/datasheet_second_pulse.sp` and `bench/datasheet_threshold.sp`, and the power bench at every corner (the power rows judge tt alone). It holds no row of its own, and D13 draws the same 16 fixed seeds as CI. The plots come from `python3 -m measure.plots datasheet` on the folders above.
+D1 to D13 are in the extracted C view and D14 in the extracted RC view. In the `--at temp` runs the corner keeps its process, supply and passives and only the temperature moves, so the ss run at -20 C is the ss_cold corner and the ff run at -20 C is ff_cold. `bench/datasheet.toml` is a short configuration that includes `signoff/channel.toml` and adds three datasheet benches: the decks `bench/datasheet_second_pulse.sp` and `bench/datasheet_threshold.sp`, and the power bench at every corner (the power rows judge tt alone). It holds no row of its own, and D13 draws the same 16 fixed seeds as CI. `bench/datasheet_rc.toml` includes `signoff/cfa_tia.toml` and adds the threshold deck, for D14. The plots come from `python3 -m measure.plots datasheet` on the folders above.
 
 ## Results against the specification
 
@@ -99,36 +100,37 @@ Every row of the specification, from the last full CI run (run CI) unless the ru
 |---|---|---|---|---|---|---|
 | zt_high, transimpedance, high range | 1700 to 2300 ohm | 1975 | 1766 (ff_cold) to 2219 (ss_hot) | met | extracted C | CI |
 | zt_low, transimpedance, low range | 212.5 to 287.5 ohm | 244.1 | 218.2 (ff_cold) to 277.2 (ss_hot) | met | extracted C | CI |
-| zt_high_mismatch | 1700 to 2300 ohm | | 1966 to 1990 (16 samples) | met | extracted C | CI |
-| zt_low_mismatch | 212.5 to 287.5 ohm | | 243.5 to 248.0 (16 samples) | met | extracted C | CI |
+| zt_high_mismatch | 1700 to 2300 ohm | | 1970 to 1987 (16 samples) | met | extracted C | CI |
+| zt_low_mismatch | 212.5 to 287.5 ohm | | 242.3 to 246.1 (16 samples) | met | extracted C | CI |
 | bw_high, -3 dB bandwidth, high range | at least 80 MHz | 112 | 86.3 (ss_hot) to 137 (ff_cold) | met | extracted C | CI |
 | bw_high_stretch | at least 150 MHz | 112 | at most 137 (ff_cold) | missed (stretch) | extracted C | CI |
 | peaking_high | at most 1 dB | 0.07 | up to 0.20 (ff_cold) | met | extracted C | CI |
 | peaking_low | at most 1 dB | 0.00 | up to 0.38 (ff_cold) | met | extracted C | CI |
-| noise, output rms over the SPE peak, high range (.noise estimate) | at most 3% | 0.97 | up to 1.10 (ss_hot) | met | extracted C | CI |
-| jitter, sigma at half a photoelectron (.noise estimate over slope) | at most 50 ps | 17.7 | 13.9 (ff_cold) to 23.9 (ss_hot) | met | extracted C | CI |
-| jitter_stretch | at most 25 ps | 17.7 | up to 23.9 (ss_hot) | met (stretch) | extracted C | CI |
-| linearity, held peak 1 to 8 PE, low range | at most 3% | 1.66 | tt only | met | extracted C | CI, D9 |
+| noise, output rms over the SPE peak, high range (.noise estimate) | at most 3% | 0.97 | up to 1.11 (ss_hot) | met | extracted C | CI |
+| jitter, sigma at half a photoelectron (.noise estimate over slope) | at most 50 ps | 17.8 | 13.9 (ff_cold) to 24.0 (ss_hot) | met | extracted C | CI |
+| jitter_stretch | at most 25 ps | 17.8 | up to 24.0 (ss_hot) | met (stretch) | extracted C | CI |
+| linearity, held peak 1 to 8 PE, low range | at most 3% | 1.65 | tt only | met | extracted C | CI, D9 |
 | power_high | at most 18 mW at tt | 17.74 | tt only (see Power) | met | extracted C | CI, D7 |
 | power_low | at most 18 mW at tt | 17.76 | tt only (see Power) | met | extracted C | CI, D7 |
 | function_tt, timing pulses, 1 PE high and 8 PE low | exactly 2 | 2 | tt only | met | extracted C | CI, D8 |
 | function | exactly 2 | 2 | 2 at every corner | met | extracted C | CI |
 | function_mismatch | exactly 2 | | 2 in all 16 samples | met | extracted C | CI |
-| hold_high_tt, held over `vout` peak, 1 PE high range | 0.7 to 1.1 | 0.843 | tt only | met | extracted C | CI, D8 |
-| hold_high | 0.7 to 1.1 | 0.843 | 0.803 (ss_hot) to 0.892 | met | extracted C | CI |
-| hold_low_tt, held over `vout` peak, 8 PE low range | 0.7 to 1.1 | 0.832 | tt only | met | extracted C | CI, D8 |
-| hold_low | 0.7 to 1.1 | 0.832 | 0.781 (ss_hot) to 0.886 | met | extracted C | CI |
+| hold_high_tt, held over `vout` peak, 1 PE high range | 0.7 to 1.1 | 0.844 | tt only | met | extracted C | CI, D8 |
+| hold_high | 0.7 to 1.1 | 0.844 | 0.804 (ss_hot) to 0.893 | met | extracted C | CI |
+| hold_low_tt, held over `vout` peak, 8 PE low range | 0.7 to 1.1 | 0.833 | tt only | met | extracted C | CI, D8 |
+| hold_low | 0.7 to 1.1 | 0.833 | 0.782 (ss_hot) to 0.887 | met | extracted C | CI |
 | reset_tt, held output after reset | at most 3% | 0.08 | tt only | met | extracted C | CI, D8 |
 | reset | at most 3% | 0.08 | up to 0.10 (ss_hot) | met | extracted C | CI |
 | stability_high, phase margin, double injection | at least 45 deg | 61.4 | from 59.0 (ff_cold) | met | extracted C | CI |
 | stability_low | at least 45 deg | 63.2 | from 59.9 (ff_cold) | met | extracted C | CI |
 | stability_stretcher, worse of armed and tracking | at least 45 deg | 59.9 | from 57.0 (ff_cold) | met | extracted C | CI |
 | startup, settling after a supply ramp and a range change | at most 5 us | 1.01 | 1.005 to 1.008 | met | extracted C | CI |
-| model_agreement, SPE peak of the model against the transistors | at most 10% | 3.06 | 1.90 (ff_cold) to 5.40 (ss_hot) | met | model against extracted C | CI |
+| model_agreement, SPE peak of the model against the transistors | at most 10% | 3.07 | 1.93 (ff_cold) to 5.37 (ss_hot) | met | model against extracted C | CI |
 | spectrum, valley over second peak, mean of 3 photons | at most 0.5 | 0 | 0 at every corner | met | model | CI |
-| bw_high of the drawn amplifier alone | at least 80 MHz | 109 | 81.8 (ss_hot) to 133 (ff_cold) | met, SIGNOFF PASS | extracted RC | CI at ss_hot, local run at tt and ff_cold |
+| bw_high of the drawn amplifier alone | at least 80 MHz | 110 | 84.5 (ss_hot) to 134 (ff_cold) | met, SIGNOFF PASS | extracted RC | CI |
+| linearity, held peak 1 to 8 PE, low range, whole channel around the drawn amplifier | at most 3% | 1.30 | tt only | met, SIGNOFF PASS | extracted RC | CI |
 
-The drawn amplifier alone reads 1983 / 246.4 ohm at tt and 1774 to 2226 / 220.5 to 279.4 ohm over the corners (high / low range, extracted RC, run CI). That is the channel figure plus the feedback wiring that the capacitance-only extraction leaves out. Its tt and ff_cold bandwidths (109 and 133 MHz) come from the last local run of the same configuration (build/signoff/cfa_tia), whose ss_hot figure reads 82.0 MHz against 81.8 MHz in CI.
+The drawn amplifier alone reads 1985 / 246.5 ohm at tt and 1776 to 2228 / 220.6 to 279.5 ohm over the corners (high / low range, extracted RC, run CI). That is the channel figure plus the feedback wiring that the capacitance-only extraction leaves out. The linearity row of the drawn amplifier's configuration runs the linearity deck of the channel around the rc extraction, with the other four blocks as schematics. There the wiring reaches the idle level that the comparator's replica must match, and one photoelectron holds 8.18 mV with one timing pulse.
 
 ### Rows of the project
 
@@ -138,8 +140,8 @@ These rows are the project's own, on the same view and run (extracted C, run CI,
 |---|---|---|---|
 | missed, photons with no timing pulse | 0 | 0 at every corner (D8: 0 at tt) | met |
 | dark_edges, edges outside the photon windows and the range change | 0 | 0 at every corner (D8: 0 at tt) | met |
-| single_low_mismatch, one pulse for one low-range PE at 3 uA, 16 samples | exactly 1 | 1 in 13 samples, 0 in 3 | open, offset of the replica against the amplifier (comparator note) |
-| single_low_hold_mismatch, held ratio of the same | 0.7 to 1.1 | 0.79 to 0.87 in 13 samples, the other 3 hold nothing | open, as above |
+| single_low_mismatch, one pulse for one low-range PE at 3 uA, 16 samples | exactly 1 | 1 in 11 samples, 0 in 5 | open, offset of the replica against the amplifier (comparator note) |
+| single_low_hold_mismatch, held ratio of the same | 0.7 to 1.1 | 0.80 to 0.87 in 11 samples, the other 5 hold nothing | open, as above |
 | startup_pulses, one low-range PE after start-up and a range change | exactly 1 | 1 at every corner | met |
 | startup_hold | 0.7 to 1.1 | within the limit at every corner | met |
 | range_to_low_pulses, one PE after a change to the low range and a reset | exactly 1 | 1 at every corner | met |
@@ -148,12 +150,13 @@ These rows are the project's own, on the same view and run (extracted C, run CI,
 | range_to_high_hold | 0.7 to 1.1 | within the limit at every corner | met |
 | large_high_fewest and large_high_most, 1 to 30 PE high range at 23.5 and 10 uA | exactly 1 per event | 1 at every corner | met |
 | large_low_fewest and large_low_most, 1 to 60 PE low range at 3 uA | exactly 1 per event | 1 at every corner | met |
-| hold_flat_1pe and hold_flat_8pe, time from which `vhold` stays within 1% of its value at 1 us | at most 50 ns | 8.3 to 37.0 ns over the corners, both rows | met |
-| model_bw_high, bandwidth of the fitted model with the SiPM and the channel's load, high range | at least 80 MHz | 108 at tt, 83.4 (ss_hot) to 132 (ff_cold) | met |
-| model_peak_high, peaking of the same | at most 1 dB | 0.37 at tt, up to 0.66 (ff_cold) | met |
+| hold_flat_1pe and hold_flat_8pe, time from which `vhold` stays within 1% of its value at 1 us | at most 50 ns | 8.3 to 37.1 ns over the corners, both rows | met |
+| model_bw_high, bandwidth of the fitted model with the SiPM and the channel's load, high range | at least 80 MHz | 108 at tt, 83.3 (ss_hot) to 132 (ff_cold) | met |
+| model_peak_high, peaking of the same | at most 1 dB | 0.37 at tt, up to 0.67 (ff_cold) | met |
 | kick_after_pulse, move of `vref` after a timing pulse | at most 0.3 mV | at most 0.015 mV | met |
 | kick_after_range, move of `vref` after a range change | at most 0.3 mV | 0.007 to 0.019 mV | met |
 | spe_charge, area of `vout` over charge times transimpedance | 98 to 102% | 99.8% | met |
+| linearity_1pe_pulses, timing pulses for one low-range PE in the linearity run around the rc extraction (extracted RC, tt) | exactly 1 | 1 | met |
 
 The CI summary gives no separate figure for the held ratios of the start-up and range-change rows. It states that they are met at every corner.
 
@@ -163,28 +166,28 @@ The headline of the channel is a single-photoelectron response that holds over t
 
 | Process, supply, passives | Temperature (C) | zt high (ohm) | zt low (ohm) | SPE peak (mV) | bw high (MHz) | noise (% of SPE peak) |
 |---|---|---|---|---|---|---|
-| tt, 3.3 V, typical | -20 | 1960.2 | 241.96 | 79.02 | 111.7 | 0.899 |
-| tt, 3.3 V, typical | 27 | 1975.2 | 244.08 | 78.43 | 112.4 | 0.974 |
-| tt, 3.3 V, typical | 85 | 1998.8 | 247.38 | 77.31 | 111.3 | 1.063 |
-| ss, 2.97 V, wcs (ss_cold) | -20 | 2173.6 | 270.46 | 72.46 | 87.9 | 0.945 |
-| ss, 2.97 V, wcs | 27 | 2191.4 | 273.13 | 71.51 | 87.8 | 1.019 |
-| ss, 2.97 V, wcs (ss_hot) | 85 | 2218.9 | 277.22 | 69.97 | 86.3 | 1.104 |
-| ff, 3.63 V, bcs (ff_cold) | -20 | 1765.7 | 218.16 | 84.10 | 136.9 | 0.857 |
-| ff, 3.63 V, bcs | 27 | 1778.1 | 219.78 | 83.23 | 135.8 | 0.932 |
-| ff, 3.63 V, bcs | 85 | 1797.9 | 222.38 | 81.82 | 132.5 | 1.022 |
+| tt, 3.3 V, typical | -20 | 1960.2 | 241.96 | 78.85 | 111.6 | 0.899 |
+| tt, 3.3 V, typical | 27 | 1975.2 | 244.08 | 78.25 | 112.2 | 0.974 |
+| tt, 3.3 V, typical | 85 | 1998.8 | 247.38 | 77.14 | 111.2 | 1.064 |
+| ss, 2.97 V, wcs (ss_cold) | -20 | 2173.6 | 270.46 | 72.32 | 87.9 | 0.946 |
+| ss, 2.97 V, wcs | 27 | 2191.4 | 273.13 | 71.38 | 87.8 | 1.019 |
+| ss, 2.97 V, wcs (ss_hot) | 85 | 2218.9 | 277.22 | 69.85 | 86.3 | 1.105 |
+| ff, 3.63 V, bcs (ff_cold) | -20 | 1765.7 | 218.16 | 83.90 | 136.7 | 0.857 |
+| ff, 3.63 V, bcs | 27 | 1778.1 | 219.78 | 83.03 | 135.6 | 0.932 |
+| ff, 3.63 V, bcs | 85 | 1797.9 | 222.38 | 81.63 | 132.2 | 1.022 |
 
 Temperature coefficients are the slope of a least-squares line through the three temperatures, over the line's value at 27 C.
 
 | Process | zt high (ppm/K) | zt low (ppm/K) | SPE peak (ppm/K) |
 |---|---|---|---|
 | tt | +187 | +212 | -209 |
-| ss | +197 | +236 | -334 |
-| ff | +173 | +183 | -262 |
+| ss | +197 | +236 | -332 |
+| ff | +173 | +183 | -263 |
 
 - The transimpedance follows the rppd's own coefficient (about 170 ppm/K), and the range gates add a little more in the low range, where their share of the gain is larger.
 - The SPE peak moves the other way, by 2.2% (tt) to 3.5% (ss) from -20 to 85 C. The fast part of the pulse is set by the SiPM's quench charge against the compensation, not by the feedback resistor.
-- Over process the SPE peak spans 70.0 mV (ss_hot) to 84.1 mV (ff_cold), -11% and +7% from tt. The rppd and cap_cmim corners set most of this, and temperature adds at most 3.5%.
-- Under mismatch the high-range transimpedance has a sigma of 7.0 ohm at tt and 27 C (16 samples, run CI).
+- Over process the SPE peak spans 69.8 mV (ss_hot) to 83.9 mV (ff_cold), -11% and +7% from tt. The rppd and cap_cmim corners set most of this, and temperature adds at most 3.5%.
+- Under mismatch the high-range transimpedance has a sigma of 4.4 ohm at tt and 27 C (16 samples, run CI).
 
 ![Drift with temperature](plots/athermal.png)
 
@@ -198,7 +201,7 @@ One photoelectron at `vout`, high range, at the four corners (runs D4 to D6, ext
 
 ![SPE response per corner](plots/spe_corners.png)
 
-Held peak for 1 to 8 photoelectrons in the low range at tt, read 300 ns after each photon with reset between (run D9, extracted C). The held amplitudes are 8.46 mV at 1 PE and 65.40 mV at 8 PE, with the largest deviation from the fitted line 1.66%.
+Held peak for 1 to 8 photoelectrons in the low range at tt, read 300 ns after each photon with reset between (run D9, extracted C). The held amplitudes are 8.45 mV at 1 PE and 65.31 mV at 8 PE, with the largest deviation from the fitted line 1.65%.
 
 ![Held peak linearity](plots/linearity.png)
 
@@ -206,26 +209,26 @@ The channel bench at tt, one photoelectron in the high range and eight in the lo
 
 ![Channel bench events](plots/channel_events.png)
 
-Spectrum of the pulse peak at `vout` at a mean of 3 photons, with 2% spread in R_Q and 0.5% in breakdown, from the model fitted at tt (run M1, model). The channel's noise is added as a Gaussian of the rms from .noise (0.76 mV at tt), which is an estimate. Bins are 3.0 mV (a 25th of a photoelectron) and the curve is smoothed over 3 bins. The noise is about 1% of a photoelectron, so no event falls between the peaks at any corner. The 100,000-event record (run M2) gives the same: peaks at 77.4 and 150.3 mV, valley ratio 0.
+Spectrum of the pulse peak at `vout` at a mean of 3 photons, with 2% spread in R_Q and 0.5% in breakdown, from the model fitted at tt (run M1, model). The channel's noise is added as a Gaussian of the rms from .noise (0.76 mV at tt), which is an estimate. Bins are 3.0 mV (a 25th of a photoelectron) and the curve is smoothed over 3 bins. The noise is about 1% of a photoelectron, so no event falls between the peaks at any corner. The 100,000-event record (run M2) gives the same: peaks at 77.2 and 149.9 mV, valley ratio 0.
 
 ![Photoelectron spectrum on the model](plots/spectrum.png)
 
-Layout of `cfa_tia`, drawn from the kit's PCells by the layout script (303 x 394 um).
+Layout of `cfa_tia`, drawn from the kit's PCells by the layout script (306 x 394 um).
 
 ![Layout of cfa_tia](plots/cfa_tia_layout.png)
 
 ## Area
 
-Only `cfa_tia` is drawn. Its area is 1.1954e5 um^2 (`cfa_tia.area_um2` of the drawn amplifier's sign-off). The other four blocks are not drawn, so their areas below are estimates. `python3 -m measure.area` sums W x L of every MOS, rppd and cap_cmim in each cell file. The overhead factor 6.11 is the drawn `cfa_tia` over its own device sum. That amplifier carries a wide channel of Metal3 trunks between its transistor rows and its passives, so the factor overstates blocks made mostly of capacitors. The second estimate counts cap_cmim at 1.3 times its plate area (an assumed packing with spacing) and the rest at 6.11.
+Only `cfa_tia` is drawn. Its area is 1.2041e5 um^2 (`cfa_tia.area_um2` of the drawn amplifier's sign-off). The other four blocks are not drawn, so their areas below are estimates. `python3 -m measure.area` sums W x L of every MOS, rppd and cap_cmim in each cell file. The overhead factor 6.15 is the drawn `cfa_tia` over its own device sum. That amplifier carries a wide channel of Metal3 trunks between its transistor rows and its passives, so the factor overstates blocks made mostly of capacitors. The second estimate counts cap_cmim at 1.3 times its plate area (an assumed packing with spacing) and the rest at 6.15.
 
-| Block | MOS W x L (um^2) | rppd (um^2) | cap_cmim (um^2) | Device sum (um^2) | Area at 6.11 (um^2) | Area with packed caps (um^2) |
+| Block | MOS W x L (um^2) | rppd (um^2) | cap_cmim (um^2) | Device sum (um^2) | Area at 6.15 (um^2) | Area with packed caps (um^2) |
 |---|---|---|---|---|---|---|
-| bias_mirror | 608 | 926 | 32547 | 34081 | 208000 (estimate) | 52000 (estimate) |
-| cfa_tia | 2694 | 2471 | 14402 | 19567 | 119540 (drawn) | 119540 (drawn) |
-| le_comparator | 972 | 864 | 343 | 2179 | 13300 (estimate) | 11700 (estimate) |
-| peak_stretcher | 816 | 207 | 14532 | 15555 | 95000 (estimate) | 25100 (estimate) |
-| adc_follower | 316 | 0 | 0 | 316 | 1900 (estimate) | 1900 (estimate) |
-| Channel | | | | 71698 | 438000 (estimate) | 210000 (estimate) |
+| bias_mirror | 608 | 926 | 32547 | 34081 | 210000 (estimate) | 52000 (estimate) |
+| cfa_tia | 2694 | 2471 | 14402 | 19567 | 120410 (drawn) | 120410 (drawn) |
+| le_comparator | 972 | 864 | 343 | 2179 | 13400 (estimate) | 11700 (estimate) |
+| peak_stretcher | 816 | 207 | 14532 | 15555 | 95700 (estimate) | 25200 (estimate) |
+| adc_follower | 316 | 0 | 0 | 316 | 1950 (estimate) | 1950 (estimate) |
+| Channel | | | | 71698 | 441000 (estimate) | 211000 (estimate) |
 
 The channel's area is therefore about 0.21 to 0.44 mm^2, of which 0.12 mm^2 is drawn. About 60% of the bias mirror's capacitance is the 29 pF of supply decoupling, and most of the stretcher's is its 16 pF Miller capacitor.
 
@@ -236,7 +239,7 @@ Idle supply power in each range, from the power bench (run D7, extracted C). The
 | Corner | High range (mW) | Low range (mW) | Supply current (mA) |
 |---|---|---|---|
 | tt, 3.3 V | 17.74 | 17.76 | 5.38 |
-| ss_hot, 2.97 V | 15.73 | 15.76 | 5.30 |
+| ss_hot, 2.97 V | 15.74 | 15.76 | 5.30 |
 | ss_cold, 2.97 V | 14.99 | 15.01 | 5.05 |
 | ff_cold, 3.63 V | 20.04 | 20.05 | 5.52 |
 
@@ -258,36 +261,38 @@ The depth per uA and the static fire point come from a DC sweep of the pin curre
 
 | Corner | Depth per uA, both ranges (mV) | Depth at 23.5 uA (mV) | SPE peak, high range (mV) | 23.5 uA in high-range photoelectrons | Fire point, high / low range (uA) |
 |---|---|---|---|---|---|
-| tt | 2.190 | 51.5 | 78.43 | 0.66 | 0.77 / 0.77 |
-| ss_hot | 2.457 | 57.8 | 69.97 | 0.83 | 1.25 / 1.25 |
-| ss_cold | 2.383 | 56.0 | 72.46 | 0.77 | 0.75 / 0.75 |
-| ff_cold | 1.967 | 46.2 | 84.10 | 0.55 | 0.80 / 1.29 |
+| tt | 2.190 | 51.5 | 78.25 | 0.66 | 0.77 / 0.77 |
+| ss_hot | 2.457 | 57.8 | 69.85 | 0.83 | 1.25 / 1.25 |
+| ss_cold | 2.383 | 56.0 | 72.32 | 0.77 | 0.75 / 0.75 |
+| ff_cold | 1.967 | 46.2 | 83.90 | 0.55 | 0.80 / 1.29 |
 
 The depth per uA follows the rppd corner and is deepest at the wcs corners, where the SPE peak is lowest, so one setting spans 0.55 to 0.83 of a high-range photoelectron over the corners.
+
+The same sweep around the rc extraction of the amplifier (run D14, tt) gives 2.190 mV per uA and a fire point of 0.77 uA in both ranges, as above, so the drawn amplifier's wiring leaves the threshold where the capacitance-only view puts it.
 
 ![Threshold depth](plots/threshold.png)
 
 A threshold must clear two things: the noise at `vout` and the static error between idle `vout` and the point where the comparator fires.
 
-- Noise. `vout` carries 0.68 to 0.84 mV rms in the high range over the corners and temperatures (runs D4 to D6, .noise estimate from 10 kHz to 10 GHz), and the preamp adds 0.36 mV rms referred to its input at tt (run D10). Their rms sum is 0.84 mV at tt, so a depth of 5 sigma is about 4.2 mV.
+- Noise. `vout` carries 0.68 to 0.83 mV rms in the high range over the corners and temperatures (runs D4 to D6, .noise estimate from 10 kHz to 10 GHz), and the preamp adds 0.36 mV rms referred to its input at tt (run D10). Their rms sum is 0.84 mV at tt, so a depth of 5 sigma is about 4.2 mV.
 - Static error at the nominal corners. With no mismatch the comparator fires once the pin current falls below 0.75 to 1.29 uA (table above), so it fires 1.6 to 3.1 mV before `vout` reaches the threshold node. Part of this is deliberate: a 3 uA current in the comparator's preamp moves its fire point about 2 mV above the pin node, so the 3 uA low-range setting acts near half a low-range photoelectron (Leading-edge comparator and bias mirror, Design).
-- Static error under mismatch. Over the 16 fixed-seed samples at tt (run D13) the fire point spreads from -2.23 to +6.77 uA in the high range and -2.73 to +2.77 uA in the low range, which is -4.9 to +14.8 mV and -6.0 to +6.1 mV of depth (sigma 5.5 and 3.5 mV). The depth per uA stays within 2.18 to 2.21 mV. The error is the sum of idle `vout` against the comparator's replica, the preamp offset and the later stages; in the high range the amplifier's mirror mismatch, times the 2 kohm feedback resistor, adds to the first part.
+- Static error under mismatch. Over the 16 fixed-seed samples at tt (run D13) the fire point spreads from -6.73 to +5.77 uA in the high range and -3.73 to +2.27 uA in the low range, which is -14.9 to +12.7 mV and -8.2 to +5.0 mV of depth (sigma 6.5 and 3.5 mV). The depth per uA stays within 2.18 to 2.21 mV. The error is the sum of idle `vout` against the comparator's replica, the preamp offset and the later stages; in the high range the amplifier's mirror mismatch, times the 2 kohm feedback resistor, adds to the first part.
 
-The smallest usable threshold rests on the mismatch, not on the noise. It is the largest fire point over the samples plus five noise sigma, 6.77 uA + 4.2 mV / 2.19 mV per uA, or about 8.7 uA (19 mV nominal at tt) in the high range, and 2.77 uA + 1.9 uA, or about 4.7 uA (10.3 mV nominal), in the low range. At those settings the 16 samples give 4.2 to 24 mV and 4.2 to 16 mV of depth, the shallowest at five noise sigma by construction.
+The smallest usable threshold rests on the mismatch, not on the noise. It is the largest fire point over the samples plus five noise sigma, 5.77 uA + 4.2 mV / 2.19 mV per uA, or about 7.7 uA (16.8 mV nominal at tt) in the high range, and 2.27 uA + 1.9 uA, or about 4.2 uA (9.2 mV nominal), in the low range. At those settings the 16 samples give 4.2 to 32 mV and 4.2 to 17.5 mV of depth, the shallowest at five noise sigma by construction.
 
 | Range | Smallest threshold | Depth over the 16 samples | In photoelectrons at tt |
 |---|---|---|---|
-| high | about 8.7 uA | 4.2 to 24 mV | 0.05 to 0.30 of 78 mV |
-| low | about 4.7 uA | 4.2 to 16 mV | 0.4 to 1.7 of 9.8 mV |
+| high | about 7.7 uA | 4.2 to 32 mV | 0.05 to 0.41 of 78 mV |
+| low | about 4.2 uA | 4.2 to 17.5 mV | 0.4 to 1.8 of 9.8 mV |
 
-- In the high range the benches' 23.5 uA sits well above this. The 16 samples cover only about two sigma of the static error. A threshold meant for every part should put four sigma of static error (22 mV) and five noise sigma above the mean fire point (1.06 uA), or about 13 uA at tt. The deepest of the 16 samples then sits at 33 mV, 0.43 of a photoelectron.
-- In the low range no setting counts single photoelectrons in every sample while it stays five noise sigma deep, because the static error (sigma 3.5 mV, a 12 mV spread over 16 samples) is of the size of one low-range photoelectron (9.8 mV, from the 8 PE pulse of run D8). The low range is for bursts of a few photoelectrons and more.
+- In the high range the benches' 23.5 uA sits well above this. The 16 samples cover only about two sigma of the static error. A threshold meant for every part should put four sigma of static error (26 mV) and five noise sigma above the mean fire point (-0.19 uA), or about 13.6 uA at tt. The deepest of the 16 samples then sits at 45 mV, 0.58 of a photoelectron.
+- In the low range no setting counts single photoelectrons in every sample while it stays five noise sigma deep, because the static error (sigma 3.5 mV, a 13 mV spread over 16 samples) is of the size of one low-range photoelectron (9.8 mV, from the 8 PE pulse of run D8). The low range is for bursts of a few photoelectrons and more.
 
-The benches run at 23.5 uA in the high range (51.5 mV at tt, 0.66 of a photoelectron) and at 3 uA in the low range. The low-range setting misses one photoelectron in 3 of 16 mismatch samples (rows single_low_mismatch and single_low_hold_mismatch, open), and over the 16 samples it acts 0.5 to 12.5 mV below idle (run D13): the earliest sample sits inside the noise and the deepest below a photoelectron.
+The benches run at 23.5 uA in the high range (51.5 mV at tt, 0.66 of a photoelectron) and at 3 uA in the low range. The low-range setting misses one photoelectron in 5 of 16 mismatch samples (rows single_low_mismatch and single_low_hold_mismatch, open), and over the 16 samples it acts 1.6 to 14.9 mV below idle (run D13): the earliest sample sits inside the noise and the deepest below a photoelectron.
 
 ### Reading vhold
 
-`vhold` idles at about 2.28 V at tt and falls by the held amplitude. The held ratio is 0.78 to 0.89 of the `vout` depth over the corners (rows hold_high and hold_low). Sample `vhold` from 50 ns after the photon, or after the rising edge of `tpulse` plus 50 ns. From that time until 1 us it stays within 1% of its value at 1 us at every corner (earliest flat time 8.3 to 36.9 ns, rows hold_flat_1pe and hold_flat_8pe). Then assert `reset` for at least 50 ns. The reset leaves at most 0.10% of a one-photoelectron held amplitude (row reset).
+`vhold` idles at about 2.28 V at tt and falls by the held amplitude. The held ratio is 0.78 to 0.89 of the `vout` depth over the corners (rows hold_high and hold_low). Sample `vhold` from 50 ns after the photon, or after the rising edge of `tpulse` plus 50 ns. From that time until 1 us it stays within 1% of its value at 1 us at every corner (earliest flat time 8.3 to 37.1 ns, rows hold_flat_1pe and hold_flat_8pe). Then assert `reset` for at least 50 ns. The reset leaves at most 0.10% of a one-photoelectron held amplitude (row reset).
 
 ### A second photon within the hold
 
@@ -295,14 +300,14 @@ The stretcher holds the first event after a reset and ignores later ones until t
 
 | Sequence | Held 90 ns after the first photon (mV) | Held 400 ns after the second photon (mV) | First count alone (mV) |
 |---|---|---|---|
-| 1 PE, then 3 PE | 66.56 | 66.30 | 66.28 (1 PE) |
-| 3 PE, then 1 PE | 204.37 | 203.74 | 203.76 (3 PE) |
+| 1 PE, then 3 PE | 66.47 | 66.22 | 66.19 (1 PE) |
+| 3 PE, then 1 PE | 204.07 | 203.44 | 203.45 (3 PE) |
 
-`vhold` therefore shows the first event, within 0.05% of that event alone, not the larger one. The second photon still gives its own `tpulse` edge 100 ns after the first, so it is counted. While the second pulse passes, `vhold` dips briefly by 19.8 mV (3 PE arriving) or 4.7 mV (1 PE arriving) and comes back within 1% of the held value about 97 ns (3 PE) or 7.5 ns (1 PE) after the second photon. An ADC sample taken in that time reads low.
+`vhold` therefore shows the first event, within 0.05% of that event alone, not the larger one. The second photon still gives its own `tpulse` edge 100 ns after the first, so it is counted. While the second pulse passes, `vhold` dips briefly by 20.0 mV (3 PE arriving) or 5.3 mV (1 PE arriving) and comes back within 1% of the held value about 121 ns (3 PE) or 8.1 ns (1 PE) after the second photon (read from the waveform of run D11 against the value 400 ns after the second photon). An ADC sample taken in that time reads low.
 
 ![Second photon within the hold](plots/second_pulse.png)
 
 ## Open items
 
-- The rows single_low_mismatch and single_low_hold_mismatch are open: 3 of 16 samples miss one low-range photoelectron at 3 uA. The comparator's auto-zero was reviewed and not built, and four recorded attempts at the devices reached 16 of 16 once, with a design that missed other rows (Leading-edge comparator and bias mirror, Failures and fixes).
+- The rows single_low_mismatch and single_low_hold_mismatch are open: 5 of 16 samples miss one low-range photoelectron at 3 uA. The comparator's auto-zero was reviewed and not built, and four recorded attempts at the devices reached 16 of 16 once, with a design that missed other rows (Leading-edge comparator and bias mirror, Failures and fixes).
 - The stretch rows: bandwidth reaches 137 MHz at most against 150 MHz, and jitter is met at every corner.

@@ -31,7 +31,7 @@ The feedback rppd are shortened so that ss_hot and ff_cold sit symmetric about 2
 
 ### Layout
 
-`layout/cfa_tia.py` (`make layout`) draws the cell from the kit's PCells and writes `build/gds/cfa_tia.gds` and `doc/plots/cfa_tia_layout.png`. The device sizes sit in one table at the top of the script, and the schematic must carry the same total w, l and ng. The cell is 303 by 394 um, mostly cap_cmim and the folded driver rppd.
+`layout/cfa_tia.py` (`make layout`) draws the cell from the kit's PCells and writes `build/gds/cfa_tia.gds` and `doc/plots/cfa_tia_layout.png`. The device sizes sit in one table at the top of the script, and the schematic must carry the same total w, l and ng. The cell is 306 by 394 um, mostly cap_cmim and the folded driver rppd.
 
 ![cfa_tia layout](../plots/cfa_tia_layout.png)
 
@@ -43,6 +43,7 @@ The transistors are placed in rows on the left, the rppd and cap_cmim of the mir
 - The `vout` and `fb` pins are labelled side by side on their trunks at the height of the feedback row, so the level above joins them with a 5 um strap.
 - The long rppd of the range drivers (xrdl 387 um, xrgh 155 um, xrgl 232 um) are drawn as 9 or 5 equal segments in series, which LVS merges.
 - Every port trunk extends 1 um on either side of its label, and wells of different nets in one row are 4 um apart.
+- The bias currents of the input followers must not flow where the input pair looks. The bias drains (xmp1b, xmn1b) reach the follower sources along one Metal2 track and trunk, and the gates of xmn2 and xmp2, the gate capacitors and the well of xmp1 hang from a second track and trunk (`gn_feed` and `gp_feed` in the script) that touches the net only at the follower's source strips.
 
 The range gates, the compensation switches, the output devices and the output-stage bias devices have few wide fingers (at most 15 um, so every active stays within 20 um of a tap). The input buffer and its bias devices keep their unit fingers for the replica. The capacitance-only extraction holds 380 MOS devices (one per finger) and 744 wiring capacitors (netlist of the `tia_ac` run below).
 
@@ -55,43 +56,43 @@ The extraction carries no wire resistance, so the script sums the metal and cuts
 
 ## Current figures
 
-The channel benches simulate the capacitance-only extraction of the drawn cell with the other four blocks as schematics. The figures below are from the tia_ac bench of the last whole `make test` run on the project (run `final`; bench SiPM of 400 cells at the anode, comparator with its enlarged preamp pair and stretcher on `vout`). They equal those of the CI run in athermal-sipm-frontend, Results.
+The channel benches simulate the capacitance-only extraction of the drawn cell with the other four blocks as schematics. The figures below are from the tia_ac bench of the last whole `make test` run on the project (run `final`; bench SiPM of 400 cells at the anode, comparator with its enlarged preamp pair and stretcher on `vout`). They equal those of athermal-sipm-frontend, Results.
 
 | tia_ac, extracted (capacitance only), in the channel | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|
 | zt high (ohm) | 1975.2 | 2218.9 | 2173.6 | 1765.7 | 1700 to 2300 |
 | zt low (ohm) | 244.08 | 277.22 | 270.46 | 218.16 | 212.5 to 287.5 |
-| -3 dB bandwidth, high (MHz) | 112.4 | 86.3 | 87.9 | 136.9 | at least 80 (stretch 150) |
-| peaking high / low (dB) | 0.07 / 0.00 | 0.03 / 0.00 | 0.01 / 0.00 | 0.20 / 0.38 | at most 1 |
+| -3 dB bandwidth, high (MHz) | 112.2 | 86.3 | 87.9 | 136.7 | at least 80 (stretch 150) |
+| peaking high / low (dB) | 0.07 / 0.00 | 0.02 / 0.00 | 0.01 / 0.00 | 0.20 / 0.38 | at most 1 |
 
-The amplifier's own configuration simulates Magic's rc extraction, which puts the feedback wiring into the transimpedance (`signoff run signoff/cfa_tia.toml`, bench `amplifier_ac`, SIGNOFF PASS, report in `build/signoff/cfa_tia`). Its deck loads `vout` as the channel does but has no ADC follower.
+The amplifier's own configuration simulates Magic's rc extraction, which puts the feedback wiring into the transimpedance (`signoff run signoff/cfa_tia.toml`, bench `amplifier_ac`, report in `build/signoff/cfa_tia`). Its deck loads `vout` as the channel does but has no ADC follower. The figures below are from `signoff sim signoff/cfa_tia.toml amplifier_ac --corner tt,ss_hot,ss_cold,ff_cold -j 1 --samples 0` on the present layout, after the repair of the input buffer's wiring (see Failures and fixes).
 
 | amplifier_ac, extracted (rc) | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| zt high (ohm) | 1983.1 | 2226.3 (+11.3%) | 2181.5 | 1774.2 (-11.3%) |
-| zt low (ohm) | 246.37 | 279.44 (+11.8%) | 272.53 | 220.46 (-11.8%) |
-| -3 dB bandwidth high / low (MHz) | 109.1 / 109.3 | 82.0 / 70.5 | 85.9 / 76.7 | 132.7 / 140.3 |
-| peaking high / low (dB) | 0.15 / 0.00 | 0.09 / 0.00 | 0.04 / 0.00 | 0.37 / 0.05 |
+| zt high (ohm) | 1985.1 | 2228.5 (+11.4%) | 2183.2 | 1775.9 (-11.2%) |
+| zt low (ohm) | 246.46 | 279.54 (+11.8%) | 272.60 | 220.56 (-11.8%) |
+| -3 dB bandwidth high / low (MHz) | 110.4 / 109.7 | 84.5 / 73.1 | 88.2 / 78.8 | 133.8 / 140.3 |
+| peaking high / low (dB) | 0.19 / 0.00 | 0.09 / 0.00 | 0.04 / 0.00 | 0.47 / 0.09 |
 
-That is within 1.5 ohm (high range) and 0.2 ohm (low range) of the capacitance-only figures plus the script's sums. Every corner of this run reached its operating point by dynamic gmin stepping, none through the transient fallback. The run predates the comparator's enlarged preamp pair. A rerun with that comparator on `vout` (`signoff sim signoff/cfa_tia.toml amplifier_ac --corner tt,ss_hot,ss_cold,ff_cold -j 1 --out build/notes/amplifier_ac`, rc extraction) gives the same transimpedance to 0.1 ohm and up to 0.4 MHz more bandwidth in both ranges (82.2 MHz high at ss_hot), with high-range peaking up to 0.39 dB at ff_cold. With high-end metal at ss_hot the low range would read about 280.7 ohm (+12.3%, capacitance-only extraction plus the high-end sum).
+That is within 1.5 ohm (high range) and 0.2 ohm (low range) of the capacitance-only figures plus the script's sums. Every corner of that run reached its operating point by dynamic gmin stepping. In run `final` the low-range point at ff_cold came from the transient fallback, and the figures agree with the table to the digits given. With high-end metal at ss_hot the low range would read about 280.7 ohm (+12.3%, capacitance-only extraction plus the high-end sum).
 
 The loops of the amplifier were taken by double injection between `vout` and `fb` (stability bench of run `final`, extracted).
 
 | stability, extracted (capacitance only) | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|
 | phase margin high / low (deg) | 61.4 / 63.2 | 62.9 / 68.0 | 65.1 / 68.2 | 59.0 / 59.9 | at least 45 |
-| crossover high / low (MHz) | 56.8 / 53.6 | 45.5 / 40.9 | 48.4 / 45.3 | 68.0 / 65.6 | |
-| gain margin high / low (dB) | 12.3 / 13.5 | 13.6 / 16.6 | 14.3 / 16.3 | 11.5 / 12.0 | |
+| crossover high / low (MHz) | 56.8 / 53.6 | 45.5 / 40.9 | 48.4 / 45.3 | 67.9 / 65.6 | |
+| gain margin high / low (dB) | 12.3 / 13.5 | 13.6 / 16.6 | 14.3 / 16.4 | 11.5 / 12.0 | |
 
-The rows below depend on the amplifier together with the other blocks. They come from the CI run of `signoff run signoff/channel.toml` in athermal-sipm-frontend, Results (extracted amplifier, capacitance only), which gives tt and the extreme corner.
+The rows below depend on the amplifier together with the other blocks. They come from `signoff run signoff/channel.toml` in run `final` (extracted amplifier, capacitance only), which gives tt and the extreme corner.
 
 | Channel row, extracted amplifier | tt | Over the corners or samples | Limit |
 |---|---|---|---|
-| output noise over the SPE peak, high range (.noise estimate, %) | 0.97 | up to 1.10 (ss_hot) | at most 3 |
-| jitter sigma at half a photoelectron (.noise estimate, ps) | 17.7 | 13.9 (ff_cold) to 23.9 (ss_hot) | at most 50 |
-| zt high / low under mismatch, 16 samples (ohm) | | 1966 to 1990 / 243.5 to 248.0 | as the corners |
+| output noise over the SPE peak, high range (.noise estimate, %) | 0.97 | up to 1.11 (ss_hot) | at most 3 |
+| jitter sigma at half a photoelectron (.noise estimate, ps) | 17.8 | 13.9 (ff_cold) to 24.0 (ss_hot) | at most 50 |
+| zt high / low under mismatch, 16 samples (ohm) | | 1970 to 1987 / 242.3 to 246.1 | as the corners |
 | power, high / low range, whole channel (mW) | 17.74 / 17.76 | tt only | at most 18 |
-| high-range photoelectron at `vout` (mV) | 78.4 | 70.0 (ss_hot) to 84.1 (ff_cold) | |
+| high-range photoelectron at `vout` (mV) | 78.6 | 70.2 (ss_hot) to 84.2 (ff_cold) | |
 
 The last row is from the range-change bench of run `final`, one photoelectron after the change to the high range.
 
@@ -135,16 +136,17 @@ The first cut (schematic, hand ngspice runs with the full bench SiPM, 150 fF on 
 - **Port labels off their metal.** LVS first found `vbn` and `vbp` without their gates, because each trunk reached only one 0.29 um track and the label sat 0.4 um below its top. Every port trunk now extends 1 um on either side of its label.
 - **nBuLay between well taps.** DRC gave NBL.c (3.2 um of PWell between nBuLay of different nets), because the ntap1 PCell draws nBuLay and the taps of neighbouring wells were 2.9 um apart. Wells of different nets in one row are now 4 um apart.
 - **Range driver replaced while drawing.** The make-before-break driver (16 small MOS, five long rppd and five cap_cmim) replaced xdn0 to xdp2 during the drawing, and LVS failed until it was drawn too. Its MOS sit in two rows whose strips rise to one level per net, and its rppd are folded into segments.
+- **Input buffer idling off its schematic.** With the rc extraction the anode and `vout` idled 4.4 mV above the schematic in both ranges (1.3553 against 1.3509 V, operating point of a hand deck with reset held, low range, tt). The comparator's replica copies the schematic, so at 3 uA the comparator acted 9.3 mV below idle instead of 4.9 mV (fire point -1.23 uA, threshold sweep around the rc extraction), and in the linearity deck around the rc extraction one photoelectron gave no `tpulse` and held 0.10 mV, so the row read 97.9% (`signoff sim signoff/cfa_tia.toml linearity --corner tt --samples 0`). The followers' bias currents (250 uA from xmp1b, 240 uA into xmn1b) ran along the `gn` and `gp` trunks past the taps of the xmn2 and xmp2 gates, which sat 12.6 mV above the xmp1 source and 11.0 mV below the xmn1 source. With the gates alone moved to a separate feed they sat within 0.13 mV of the sources, but idle stayed 1.8 mV high, because xmp1's well was still tied to the bias trunk and raised the follower's source by 3.0 mV. With the well on the feed as well (see Layout above) idle `vout` is 1.3512 V, 0.2 mV from the schematic, the comparator fires at +0.77 uA as in the capacitance-only view, and the linearity deck around the rc extraction counts and holds one photoelectron (8.18 mV) and reads 1.30%. The capacitance-only extraction has no wire resistance, so the channel benches never showed this. The rows linearity and linearity_1pe_pulses of the amplifier's configuration now run that deck on every CI run.
 - **A mismatched layout still simulates.** With the planted fault `signoff extract` reports the mismatch and writes no netlist, but a bench run extracts the patched layout anyway and reads zt_high = 1007 ohm at tt. The fault is therefore caught by the row and not by LVS.
 
 ## Open points
 
-- The degenerated mirrors cost pulse height. The high-range photoelectron is 78.5 mV at tt on the extraction (table above), against about 97 mV before the degeneration (schematic), and xmn2 keeps only 90 mV above its saturation voltage at ss_cold (schematic, hand run).
+- The degenerated mirrors cost pulse height. The high-range photoelectron is 78.6 mV at tt on the extraction (table above), against about 97 mV before the degeneration (schematic), and xmn2 keeps only 90 mV above its saturation voltage at ss_cold (schematic, hand run).
 - Earlier hand runs (schematic) put `hiz` about +57 mV off `vout` at ss_hot and -39 mV at ff_cold, which xccl carries into a range change. This was not rechecked after the output buffer was resized. The range-change bench covers its effect on `vout` at the four corners.
 - With a 200 uA standing input current (`vout` 0.4 V below idle) the high range keeps its gain (1965 ohm at tt, 2169 ohm at ss_cold) but its bandwidth drops to 45 MHz (tt) and 37 MHz (ss_cold), because the current sink of xmn3 leaves saturation (schematic, hand runs).
 - Noise was checked against 4kTR for one rppd path and one gate. No per-device noise breakdown has been made.
-- The channel benches run the capacitance-only extraction, so their transimpedance reads low by the wiring (7.9 and 2.3 ohm at tt against the rc run) and their bandwidth about 3 MHz high. In one channel run at tt with the rc extraction (a copy with `parasitics = "rc"` for the channel, run side by side) the bench took 418 s against 140 s, the high-range photoelectron at `vout` fell from 78.0 to 75.6 mV and the held ratio rose from 0.846 to 0.859.
-- High-range peaking reaches 0.54 dB at ss MOS, bcs passives and 85 C, where the SiPM's 5.3 pF at the anode against the input diamond's output resistance lowers the second pole. The schematic without wire loads reads 1.10 dB there, so the compensation is judged on the extraction only (Crossings, High-range peaking at hot crossings with bcs passives).
+- The channel benches run the capacitance-only extraction, so their transimpedance reads low by the wiring (9.9 and 2.4 ohm at tt against the rc run) and their bandwidth about 2 MHz high. In one channel run at tt with the rc extraction, before the repair of the input buffer's wiring (a copy with `parasitics = "rc"` for the channel, run side by side), the bench took 418 s against 140 s, the high-range photoelectron at `vout` fell from 78.0 to 75.6 mV and the held ratio rose from 0.846 to 0.859.
+- High-range peaking reaches 0.60 dB at ss MOS, bcs passives and 85 C, where the SiPM's 5.3 pF at the anode against the input diamond's output resistance lowers the second pole. The schematic without wire loads reads 1.10 dB there, so the compensation is judged on the extraction only (Crossings, High-range peaking at hot crossings with bcs passives).
 - The mirror and diamond rows have no dummy devices at their ends.
 - The passive column is taller than the transistor rows. The 25 unit fingers each of xmn1b and xmp1b could be widened if the comparator's replica follows.
-- Under mismatch 3 of 16 samples miss one low-range photoelectron at the 3 uA threshold (CI run in athermal-sipm-frontend, Results). Most of what is left is the half-scale replica in the comparator against this cell's drawn input stage. The fix belongs to the comparator (Design review of the channel, Second review, S4, and Review of the comparator auto-zero).
+- Under mismatch 5 of 16 samples miss one low-range photoelectron at the 3 uA threshold (run `final`, capacitance-only extraction). Most of what is left is the half-scale replica in the comparator against this cell's drawn input stage. The fix belongs to the comparator (Design review of the channel, Second review, S4, and Review of the comparator auto-zero).

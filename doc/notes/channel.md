@@ -37,9 +37,9 @@ The amplifier is simulated from its capacitance-only extraction in every channel
 |---|---|---|---|---|---|
 | timing pulses | 2 | 2 | 2 | 2 | exactly 2 |
 | missed photons / dark edges | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
-| hold_high / hold_low | 0.843 / 0.832 | 0.803 / 0.781 | 0.892 / 0.886 | 0.890 / 0.884 | 0.7 to 1.1 |
+| hold_high / hold_low | 0.844 / 0.833 | 0.804 / 0.782 | 0.893 / 0.887 | 0.891 / 0.884 | 0.7 to 1.1 |
 | reset residue (%) | 0.083 | 0.099 | 0.003 | 0.065 | at most 3 |
-| `vout` peak, 1 PE high / 8 PE low (mV) | 78.5 / 78.2 | 70.0 / 68.1 | 72.6 / 72.1 | 84.2 / 86.4 | |
+| `vout` peak, 1 PE high / 8 PE low (mV) | 78.3 / 78.0 | 69.9 / 68.0 | 72.4 / 72.0 | 84.0 / 86.2 | |
 
 The loop figures come from the stability bench of the same run.
 
@@ -54,21 +54,21 @@ The moves of `vref` and the charge read at `vout` come from the bias_kick bench 
 | bias_kick | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|
 | move of `vref` after a range change (mV) | 0.0119 | 0.0070 | 0.0075 | 0.0192 | at most 0.3 |
-| move of `vref` after a pulse (mV) | 0.0152 | 0.0153 | 0.0140 | 0.0147 | at most 0.3 |
-| SPE charge read from `vout` (%) | 99.76 | 99.76 | 99.76 | 99.77 | 98 to 102 |
+| move of `vref` after a pulse (mV) | 0.0152 | 0.0154 | 0.0141 | 0.0147 | at most 0.3 |
+| SPE charge read from `vout` (%) | 99.76 | 99.77 | 99.76 | 99.77 | 98 to 102 |
 
-The block figures (transimpedance, bandwidth, range change, hold timing) are in the notes of each block. The remaining rows come from the CI run of `signoff run signoff/channel.toml` in athermal-sipm-frontend, Results (extracted amplifier):
+The block figures (transimpedance, bandwidth, range change, hold timing) are in the notes of each block. The remaining rows come from `signoff run signoff/channel.toml` in run `final` (extracted amplifier), as in athermal-sipm-frontend, Results:
 
 | Row | tt | Over the corners or samples | Limit |
 |---|---|---|---|
-| noise over the SPE peak, high range (.noise estimate, %) | 0.97 | up to 1.10 (ss_hot) | at most 3 |
-| jitter sigma at half a photoelectron (.noise estimate, ps) | 17.7 | 13.9 (ff_cold) to 23.9 (ss_hot) | at most 50 |
-| held peak linearity, 1 to 8 PE low range (%) | 1.66 | tt only | at most 3 |
+| noise over the SPE peak, high range (.noise estimate, %) | 0.97 | up to 1.11 (ss_hot) | at most 3 |
+| jitter sigma at half a photoelectron (.noise estimate, ps) | 17.8 | 13.9 (ff_cold) to 24.0 (ss_hot) | at most 50 |
+| held peak linearity, 1 to 8 PE low range (%) | 1.65 | tt only | at most 3 |
 | power, high / low range (mW) | 17.74 / 17.76 | tt only | at most 18 |
 | timing pulses, 1 PE high range and 8 PE low range | 2 | 2 at every corner and in all 16 samples | exactly 2 |
 | settling after a supply ramp and a range change (us) | 1.01 | 1.005 to 1.008 | at most 5 |
 | one pulse per event, 1 to 30 PE high, 1 to 60 PE low | 1 | 1 at every corner | exactly 1 |
-| one low-range photoelectron at 3 uA under mismatch | | 13 of 16 samples give one pulse | exactly 1 |
+| one low-range photoelectron at 3 uA under mismatch | | 11 of 16 samples give one pulse | exactly 1 |
 
 ## Failures and fixes
 
@@ -96,6 +96,6 @@ The block figures (transimpedance, bandwidth, range change, hold timing) are in 
 
 ## Open points
 
-- One low-range photoelectron at the 3 uA threshold is missed in 3 of 16 mismatch samples, which also hold nothing. The comparator auto-zero was not built; the enlarged preamp pair took the misses from 10 to 3, and the attempts are in the comparator's design note (Leading-edge comparator and bias mirror, Failures and fixes).
+- One low-range photoelectron at the 3 uA threshold is missed in 5 of 16 mismatch samples, which also hold nothing. The comparator auto-zero was not built, and the attempts with the enlarged preamp pair are in the comparator's design note (Leading-edge comparator and bias mirror, Failures and fixes).
 - The comparator and latch take 1.03 ns at ss_hot for a 95 mV step at 47 mV depth (comparator deck, schematic, signoff/pending) against the plan's 0.5 ns budget. The stretcher detects the peak before the latch, so it costs about 0.5 mV a ns, not the peak.
 - The channel's transimpedance rows read low by the feedback wiring, because the channel benches simulate the capacitance-only extraction (cfa_tia design notes, Open points).

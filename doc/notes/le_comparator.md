@@ -29,18 +29,18 @@ The channel figures below come from the last whole run of `make test` on the pro
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| `vout` peak below idle (mV) | 10.21 | 8.51 | 9.08 | 11.20 |
-| startup pulses, held over peak | 1, 0.83 | 1, 0.83 | 1, 0.92 | 1, 0.89 |
-| range_change to low, pulses, held over peak | 1, 0.83 | 1, 0.83 | 1, 0.92 | 1, 0.89 |
+| `vout` peak below idle (mV) | 10.18 | 8.49 | 9.07 | 11.17 |
+| startup pulses, held over peak | 1, 0.84 | 1, 0.83 | 1, 0.92 | 1, 0.89 |
+| range_change to low, pulses, held over peak | 1, 0.84 | 1, 0.83 | 1, 0.92 | 1, 0.89 |
 | range_change to high, pulses, held over peak | 1, 0.84 | 1, 0.80 | 1, 0.89 | 1, 0.89 |
 
 A change to the low range at ss_hot gives one glitch edge, which the earlier cells gave as well. The glitch edges are printed, not held.
 
-Under mismatch, `bench/single_low.sp` (16 fixed-seed samples at tt, run `final`) gives one pulse in 13 samples and none in samples 6, 14 and 16. The attempts that led here are under Failures and fixes.
+Under mismatch, `bench/single_low.sp` (16 fixed-seed samples at tt, run `final`) gives one pulse in 11 samples and none in samples 1, 2, 7, 14 and 16. The kit draws mismatch instance by instance in netlist order, and the amplifier's extraction lists its devices in an order that follows the drawing, so each change of the layout draws new values for the same seeds. On the layout before the repair of the amplifier's input-buffer wiring the same bench missed samples 6, 14 and 16 (3 of 16, `signoff sim` of that layout's extraction with `--samples 16`), and the attempts under Failures and fixes were run there.
 
 ### Large events and the whole channel
 
-`bench/large_pulses.sp` fires one SiPM branch per event: 1, 3, 8, 10, 20 and 30 photoelectrons in the high range at 23.5 uA, 3, 8 and 30 at 10 uA, and 1, 3, 8, 20, 40 and 60 in the low range at 3 uA, with reset between events. It counts the `tpulse` edges from each photon to 540 ns after it. In run `final` every event gave one pulse at tt, ss_hot and ss_cold; the ff_cold run stopped at 632 ns with a time step too small, and with 0.5 ns steps every event gave one pulse there too (hand run `lp_half`, see Failures and fixes). The CI run on a clean clone, with the bench at 0.5 ns steps, gives one pulse per event at all four corners.
+`bench/large_pulses.sp` fires one SiPM branch per event: 1, 3, 8, 10, 20 and 30 photoelectrons in the high range at 23.5 uA, 3, 8 and 30 at 10 uA, and 1, 3, 8, 20, 40 and 60 in the low range at 3 uA, with reset between events. It counts the `tpulse` edges from each photon to 540 ns after it. The bench takes steps of up to 0.5 ns, and in run `final` every event gives one pulse at all four corners. With 1 ns steps the ff_cold run stopped at 632 ns with a time step too small (hand run `lp_half`, see Failures and fixes).
 
 `bench/channel.sp` gives two pulses, no missed photon and no dark edge at every corner. Its held ratios are 0.84 and 0.83 (tt), 0.80 and 0.78 (ss_hot), 0.89 and 0.89 (ss_cold), 0.89 and 0.88 (ff_cold) for the high and the low range (run `final`).
 
@@ -65,14 +65,14 @@ A 1 ns step from 7 mV above to 1.5 mV below the pin node, the overdrive of one l
 
 | Figure (run `final`) | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| jitter (ps) | 17.7 | 23.9 | 18.0 | 13.9 |
+| jitter (ps) | 17.8 | 24.0 | 18.1 | 13.9 |
 | preamp noise in the jitter bench (uV rms) | 357 | 353 | 342 | 331 |
-| high-range bandwidth (MHz) | 112.4 | 86.3 | 87.9 | 136.9 |
+| high-range bandwidth (MHz) | 112.2 | 86.3 | 87.9 | 136.7 |
 | `vref` move after 1 and 8 PE (mV) | 0.005, 0.015 | 0.004, 0.015 | 0.003, 0.014 | 0.008, 0.015 |
 | `vref` move after a range change (mV) | 0.012 | 0.007 | 0.008 | 0.019 |
 | SPE charge (%) | 99.8 | 99.8 | 99.8 | 99.8 |
 
-Power at tt is 17.74 mW in the high range and 17.76 mW in the low range (run `final`), against 17.44 and 17.46 mW for the previous cell; the larger preamp tail takes the extra 0.1 mA. The held-peak linearity at tt is 1.66%. The bias_kick bench also reads the dip of `vref` within the first 20 ns, 0.21 mV (1 PE) and 1.68 mV (8 PE) at tt, which is the amplifier's input buffer coupling the anode swing into its own `vref` gates.
+Power at tt is 17.74 mW in the high range and 17.76 mW in the low range (run `final`), against 17.44 and 17.46 mW for the previous cell; the larger preamp tail takes the extra 0.1 mA. The held-peak linearity at tt is 1.65%. The bias_kick bench also reads the dip of `vref` within the first 20 ns, 0.21 mV (1 PE) and 1.66 mV (8 PE) at tt, which is the amplifier's input buffer coupling the anode swing into its own `vref` gates.
 
 ### Idle levels and the threshold
 

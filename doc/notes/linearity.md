@@ -10,9 +10,11 @@ The row depends on the time step. On the cells of that time at tt (extracted amp
 
 | Held-peak linearity, low range | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|
-| linearity_pct (%) | 1.66 | not run | not run | not run | at most 3, at tt |
+| linearity_pct, capacitance-only extraction (%) | 1.65 | not run | not run | not run | at most 3, at tt |
+| linearity_pct, rc extraction (%) | 1.30 | not run | not run | not run | at most 3, at tt |
+| held at 1 PE, rc extraction (mV) | 8.18, with one timing pulse | not run | not run | not run | |
 
-The figure comes from the CI run of `signoff run signoff/channel.toml` in athermal-sipm-frontend, Results (extracted amplifier with capacitance only, the other blocks as schematics, 100 ps steps). The comparator reaches this row through the latch timing, through its switching on the supply and bias lines (about 1% of the 8 PE ratio, cfa_tia design notes, Failures and fixes) and through its input pair's gate capacitance on `vout`; the row read 1.57% before the comparator's preamp pair was enlarged and 1.66% after.
+Both come from run `final` (the last whole `make test` run on the project, 100 ps steps, the other blocks as schematics): the first from `signoff run signoff/channel.toml`, the second and third from `signoff run signoff/cfa_tia.toml`, whose rows linearity and linearity_1pe_pulses run the same deck around the amplifier's rc extraction. The rc view carries the wiring drops that set the amplifier's idle level against the comparator's replica (cfa_tia design notes, Failures and fixes, Input buffer idling off its schematic). The comparator reaches this row through the latch timing, through its switching on the supply and bias lines (about 1% of the 8 PE ratio, cfa_tia design notes, Failures and fixes) and through its input pair's gate capacitance on `vout`; the row read 1.57% before the comparator's preamp pair was enlarged and 1.66% after (1.65% on the present layout).
 
 ## Failures and fixes
 
@@ -30,7 +32,7 @@ Every attempt below was run at tt on the schematic, before the amplifier was dra
 - **Attempt 2.** Removing the timing dependence showed the real split. The `vout` peak depths alone gave 6.2%, and with the anode held by a linear amplifier of the same bandwidth the SiPM's own share was about 0.4%, so the low-range compression was the amplifier's. Its output buffer and input pair were changed (cfa_tia design notes, Failures and fixes).
 - **Attempt 3.** The `vout` peak depths came to 2.69% (12.73 mV at N = 1, then steps of 12.1 to 12.8 mV). The held/`vout` ratio was 0.959 at N = 1 and 0.966 at N = 2 and fell to 0.952 at N = 8, which added the rest. The stretcher's input stage was rebuilt (Peak stretcher and ADC follower, Failures and fixes).
 - **Attempt 4.** The row was met, but not by a flat stretcher. Its held/`vout` ratio was 0.863 at N = 1, fell to 0.843 at N = 3 and 4 and rose to 0.853 at N = 8, a spread of 2.4%, which partly offset the curvature of the `vout` depths. With a perfectly linear `vout` the ratio alone would give about 2.5%. A second round on the amplifier's output buffer (1.56% on `vout`) was not kept, because together with the stretcher's input filter it peaked 1.025 dB at ff_cold in the high range.
-- **Attempt 5.** The row stayed met at 2.21%. Since then the amplifier was drawn, each block got its own bias lines and the comparator changed, and the row reads 1.57% (table above). The share of each change was not split.
+- **Attempt 5.** The row stayed met at 2.21%. Since then the amplifier was drawn, each block got its own bias lines and the comparator changed, and the row reads 1.65% (table above). The share of each change was not split.
 
 ## Open points
 

@@ -33,37 +33,37 @@ Model bench at each corner in the last whole `make test` run on the project (run
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| rin (ohm) | 114.1 | 145.1 | 116.7 | 97.4 |
-| lin (nH) | 35.0 | 37.9 | 32.8 | 29.4 |
-| cin (pF) | 1.80 | 1.67 | 1.76 | 1.92 |
-| cz high / low (pF) | 1.22 / 5.74 | 1.35 / 6.33 | 1.34 / 6.42 | 1.14 / 5.27 |
+| rin (ohm) | 114.8 | 145.6 | 117.4 | 98.0 |
+| lin (nH) | 34.5 | 37.4 | 32.4 | 29.0 |
+| cin (pF) | 1.81 | 1.68 | 1.77 | 1.92 |
+| cz high / low (pF) | 1.22 / 5.73 | 1.35 / 6.32 | 1.34 / 6.41 | 1.14 / 5.27 |
 | tau (ns) | 0.74 | 0.81 | 0.72 | 0.68 |
-| rout (ohm) | 115.3 | 131.6 | 117.3 | 105.1 |
+| rout (ohm) | 115.4 | 131.7 | 117.3 | 105.3 |
 | rf high / low (ohm) | 1975 / 244.1 | 2219 / 277.2 | 2174 / 270.5 | 1766 / 218.2 |
 | idle anode minus vref (mV) | -2.3 | -64.1 | -16.5 | 42.3 |
-| fit residual (rms of log magnitude and phase) | 0.070 | 0.089 | 0.076 | 0.059 |
-| SPE peak, transistors (mV) | 78.43 | 69.97 | 72.46 | 84.10 |
-| SPE peak, model (mV) | 76.03 | 66.19 | 69.38 | 82.50 |
-| spe_error_pct | 3.06 | 5.40 | 4.26 | 1.90 |
-| model bandwidth / peaking, high range (MHz / dB) | 108.2 / 0.37 | 83.4 / 0.14 | 87.1 / 0.01 | 131.8 / 0.66 |
-| transistors in the fit deck (MHz / dB) | 111.9 / 0.07 | 86.1 / 0.03 | 87.6 / 0.01 | 136.5 / 0.20 |
+| fit residual (rms of log magnitude and phase) | 0.068 | 0.087 | 0.074 | 0.058 |
+| SPE peak, transistors (mV) | 78.25 | 69.85 | 72.32 | 83.90 |
+| SPE peak, model (mV) | 75.85 | 66.09 | 69.24 | 82.28 |
+| spe_error_pct | 3.07 | 5.37 | 4.26 | 1.93 |
+| model bandwidth / peaking, high range (MHz / dB) | 108.0 / 0.37 | 83.3 / 0.14 | 87.0 / 0.01 | 131.5 / 0.67 |
+| transistors in the fit deck (MHz / dB) | 111.8 / 0.07 | 86.0 / 0.02 | 87.6 / 0.01 | 136.3 / 0.20 |
 | output noise, transistors (mV rms, estimate) | 0.76 | 0.77 | 0.68 | 0.72 |
 | valley_ratio | 0 | 0 | 0 | 0 |
 
-The model reads the SPE peak 2 to 5.4% low at every corner, which is within the specification's 10%, and its bandwidth 1 to 3 MHz low. Its peaking is higher than the transistors' at tt and ff_cold (0.66 against 0.20 dB at ff_cold), within the 1 dB row. The noise is about 1% of a photoelectron, so the photoelectron peaks do not overlap at all and the valley holds no event.
+The model reads the SPE peak 1.9 to 5.4% low at every corner, which is within the specification's 10%, and its bandwidth 1 to 5 MHz low. Its peaking is higher than the transistors' at tt and ff_cold (0.67 against 0.20 dB at ff_cold), within the 1 dB row. The noise is about 1% of a photoelectron, so the photoelectron peaks do not overlap at all and the valley holds no event.
 
 ## Records outside CI
 
-`make spectrum-long` draws the spectrum again with 100,000 events from a model run at tt (folder `build/model/record`, made by `make datasheet` on the present cells). It gives peaks at 77.4 and 150.3 mV and a valley ratio of 0.
+`make spectrum-long` draws the spectrum again with 100,000 events from a model run at tt (folder `build/model/record`, made by `make datasheet` on the present cells). It gives peaks at 77.2 and 149.9 mV and a valley ratio of 0.
 
 `make model-linearity` runs the linearity bench (1 to 8 photoelectrons, low range, 3 uA threshold, `vhold` read 300 ns after each photon) with the fitted tt model in place of the amplifier, and every other block on transistors. It answers design review R9, which put the SiPM's own fast-charge compression at about 2% of the held peak at 1 PE against a line through 1 to 8.
 
 | Run at tt | Held peak linearity | `vout` peak linearity |
 |---|---|---|
-| model amplifier (`make model-linearity`) | 3.49% | 0.76% |
-| transistor amplifier (run `final`, linearity bench at tt) | 1.66% | 0.75% |
+| model amplifier (`make model-linearity`) | 3.37% | 0.66% |
+| transistor amplifier (run `final`, linearity bench at tt) | 1.65% | 0.74% |
 
-With a linear amplifier the `vout` peak bends by only 0.76%, so the SiPM's own share is well below the 2% that R9 estimated. Before the comparator's preamp pair was enlarged the same record read 0.32%; the larger pair's gate capacitance on `vout` changes as the pair switches, and that is part of the bend now. The held peak with the model amplifier is worse than with the transistors and expands (increments from 8.22 to 8.83 mV from 1 to 8 PE). The stretcher holds only what is left after the comparator fires (R11), and that share depends on the pulse's rise, which the model fits in the high range only. So the held-peak record on the model does not isolate the SiPM, and the row is judged on the transistors.
+With a linear amplifier the `vout` peak bends by only 0.66%, so the SiPM's own share is well below the 2% that R9 estimated. Before the comparator's preamp pair was enlarged the same record read 0.32%; the larger pair's gate capacitance on `vout` changes as the pair switches, and that is part of the bend now. The held peak with the model amplifier is worse than with the transistors and expands (increments from 8.23 to 8.82 mV from 1 to 8 PE). The stretcher holds only what is left after the comparator fires (R11), and that share depends on the pulse's rise, which the model fits in the high range only. So the held-peak record on the model does not isolate the SiPM, and the row is judged on the transistors.
 
 ## Failures and fixes
 

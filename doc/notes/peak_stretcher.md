@@ -43,16 +43,16 @@ All runs below simulate the stretcher and the follower from their schematics, in
 
 | channel | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|
-| hold_high, held over `vout` peak, 1 PE high range | 0.843 | 0.803 | 0.892 | 0.890 | 0.7 to 1.1 |
-| hold_low, held over `vout` peak, 8 PE low range | 0.832 | 0.781 | 0.886 | 0.884 | 0.7 to 1.1 |
+| hold_high, held over `vout` peak, 1 PE high range | 0.844 | 0.804 | 0.893 | 0.891 | 0.7 to 1.1 |
+| hold_low, held over `vout` peak, 8 PE low range | 0.833 | 0.782 | 0.887 | 0.884 | 0.7 to 1.1 |
 | reset residue (%) | 0.083 | 0.099 | 0.003 | 0.065 | at most 3 |
 
 `bench/hold_timing.sp` gives the earliest time after the photon from which `vhold` stays within 1% of its value at 1 us, and the drift of `vhold` from that time to 1 us (negative when the held amplitude grows), for one and eight photoelectrons in the high range.
 
 | hold_timing | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|
-| held `vhold`, 1 PE / 8 PE (mV) | 66.3 / 458.6 | 56.3 / 439.0 | 64.8 / 476.1 | 75.1 / 435.5 | |
-| earliest sample, 1 PE (ns) | 11.0 | 37.0 | 8.3 | 10.4 | at most 50 |
+| held `vhold`, 1 PE / 8 PE (mV) | 66.2 / 458.5 | 56.3 / 438.8 | 64.7 / 475.7 | 75.0 / 435.5 | |
+| earliest sample, 1 PE (ns) | 11.0 | 37.1 | 8.3 | 10.4 | at most 50 |
 | earliest sample, 8 PE (ns) | 12.5 | 13.2 | 12.3 | 11.5 | at most 50 |
 | drift after it, 1 PE (mV/us) | -0.67 | +0.58 | -0.65 | -0.76 | |
 | drift after it, 8 PE (mV/us) | -4.64 | -4.45 | -4.82 | -4.41 | |
@@ -62,20 +62,20 @@ The loop was taken by double injection at the `hold` and `sense` pair (stability
 | stability | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|
 | phase margin tracking / armed (deg) | 60.8 / 59.9 | 64.3 / 61.7 | 59.3 / 59.5 | 57.0 / 57.4 | at least 45 |
-| crossover tracking / armed (MHz) | 100.8 / 43.9 | 75.8 / 32.9 | 122.2 / 56.6 | 127.4 / 55.9 | |
+| crossover tracking / armed (MHz) | 100.8 / 43.9 | 75.8 / 32.9 | 122.2 / 56.6 | 127.4 / 55.8 | |
 | gain margin tracking / armed (dB) | 14.0 / 17.8 | 15.6 / 19.5 | 12.7 / 16.2 | 12.6 / 16.3 | |
 
 The bench does not take the capture itself, with the Miller capacitor active and the rectifier carrying current. In hand AC runs of the stretcher with `bias_mirror`, the ADC follower and 2 pF (`vin` driven from `vref` through 10 ohm, schematic, double injection), 50 uA pushed into `hold`, which the rectifier takes as on a 50 mV/ns edge, gave 58.4, 62.5, 56.1 and 54.2 deg at tt, ss_hot, ss_cold and ff_cold, with crossovers of 94 to 156 MHz. The same runs gave 57.6 to 61.7 deg armed and 57.5 to 64.7 deg in reset.
 
-The rows below that depend on the stretcher come from the CI run of `signoff run signoff/channel.toml` in athermal-sipm-frontend, Results.
+The rows below that depend on the stretcher come from `signoff run signoff/channel.toml` in run `final`, as in athermal-sipm-frontend, Results.
 
 | Row | tt | Over the corners | Limit |
 |---|---|---|---|
-| held peak linearity, 1 to 8 PE low range (%) | 1.66 | tt only | at most 3 |
+| held peak linearity, 1 to 8 PE low range (%) | 1.65 | tt only | at most 3 |
 | move of `vref` after a timing pulse (mV) | 0.015 | at most 0.015 | at most 0.3 |
 | power, high / low range, whole channel (mW) | 17.74 / 17.76 | tt only | at most 18 |
 
-At the crossings of the specification's ranges the held ratio is lowest at 85 C with bcs passives, with 0.755 / 0.732 at ff_hot_2v97, 0.754 / 0.731 at ff_hot_3v63 and 0.754 / 0.725 at ss_bcs_hot in the high / low range (Crossings, Results on the present cells, run `signoff sim signoff/crossings/blocks.toml single_low channel -j 3 --out build/signoff/crossings_final`).
+At the crossings of the specification's ranges the held ratio is lowest at 85 C with bcs passives, with 0.754 / 0.731 at ff_hot_2v97, 0.754 / 0.730 at ff_hot_3v63 and 0.753 / 0.726 at ss_bcs_hot in the high / low range (Crossings, Results on the present cells, run `make crossings`).
 
 ## Failures and fixes
 

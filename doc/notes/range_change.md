@@ -19,18 +19,18 @@ The user must assert `reset` before changing the range and keep it asserted for 
 
 | range_change | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| largest `vout` excursion going low (mV) | +18.3 | +13.5 | +13.1 | +23.2 |
+| largest `vout` excursion going low (mV) | +18.3 | +13.5 | +13.1 | +23.1 |
 | back within 2 mV going low (ns) | 68 | 117 | 111 | 54 |
 | `tpulse` edges during the change to low | 0 | 1 | 0 | 0 |
 | largest `vout` excursion going high (mV) | -3.6 | -3.3 | -3.2 | -4.8 |
-| back within 2 mV going high (ns) | 282 | 299 | 288 | 250 |
+| back within 2 mV going high (ns) | 282 | 299 | 288 | 251 |
 | `tpulse` edges during the change to high | 0 | 0 | 0 | 0 |
 | pulses after the change and reset, low / high | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 |
-| held over `vout` peak after the change, low / high | 0.833 / 0.842 | 0.828 / 0.801 | 0.921 / 0.891 | 0.889 / 0.890 |
+| held over `vout` peak after the change, low / high | 0.836 / 0.843 | 0.830 / 0.802 | 0.922 / 0.892 | 0.890 / 0.891 |
 
 The rows range_to_low_pulses, range_to_low_hold, range_to_high_pulses and range_to_high_hold are met at every corner. The edge at ss_hot going low is why reset must be held across the change.
 
-The move of `vref` within 1.5 us after a change from the high to the low range (row kick_after_range, at most 0.3 mV) is 0.0120, 0.0076, 0.0074 and 0.0195 mV at tt, ss_hot, ss_cold and ff_cold (`signoff sim signoff/channel.toml bias_kick --corner tt,ss_hot,ss_cold,ff_cold --samples 0`, extracted amplifier, reported in Whole-channel notes, Current figures). The start-up bench, which changes the range after power-up, settles in 1.005 to 1.008 us over the corners (CI run in athermal-sipm-frontend, Results).
+The move of `vref` within 1.5 us after a change from the high to the low range (row kick_after_range, at most 0.3 mV) is 0.0119, 0.0070, 0.0075 and 0.0192 mV at tt, ss_hot, ss_cold and ff_cold (bias_kick bench of run `final`, extracted amplifier, reported in Whole-channel notes, Current figures). The start-up bench, which changes the range after power-up, settles in 1.005 to 1.008 us over the corners (CI run in athermal-sipm-frontend, Results).
 
 ## Failures and fixes
 
