@@ -66,7 +66,7 @@ Every figure below names its view and its run.
 
 | View | Meaning |
 |---|---|
-| extracted C | `cfa_tia` from Magic's capacitance-only extraction of the drawn GDS, the other four blocks from their schematics with estimated wire loads. The extraction carries no wire resistance, so the transimpedance reads low by the feedback wiring (8.93 ohm high, 2.24 ohm low at typical metal, from the layout script). |
+| extracted C | `cfa_tia` from Magic's capacitance-only extraction of the drawn GDS, the other four blocks from their schematics with estimated wire loads. The extraction carries no wire resistance, so the transimpedance reads low by the feedback wiring (8.93 ohm high, 2.24 ohm low at typical metal, from the layout script). The missing wiring also moves the peaking and the photoelectron peak. The rc extraction peaks up to 0.47 dB (high range) and 0.09 dB (low range) at ff_cold, against 0.20 and 0.38 dB here, and in one channel run at tt before the repair of the input buffer's wiring its high-range photoelectron was 75.6 mV against 78.0 mV (cfa_tia design notes). |
 | extracted RC | `cfa_tia` from its rc extraction (configuration of the drawn amplifier): alone with the full bench SiPM and the channel's load on `vout` (bench amplifier_ac), and inside the whole channel with the other four blocks from their schematics (linearity bench and run D14) |
 | model | the Verilog-A amplifier model and the spectrum drawn from it |
 
@@ -104,7 +104,7 @@ Every row of the specification, from the last full CI run (run CI) unless the ru
 | zt_low_mismatch | 212.5 to 287.5 ohm | | 242.3 to 246.1 (16 samples) | met | extracted C | CI |
 | bw_high, -3 dB bandwidth, high range | at least 80 MHz | 112 | 86.3 (ss_hot) to 137 (ff_cold) | met | extracted C | CI |
 | bw_high_stretch | at least 150 MHz | 112 | at most 137 (ff_cold) | missed (stretch) | extracted C | CI |
-| peaking_high | at most 1 dB | 0.07 | up to 0.20 (ff_cold) | met | extracted C | CI |
+| peaking_high | at most 1 dB | 0.07 | up to 0.20 (ff_cold); drawn amplifier with its rc extraction 0.19 at tt, up to 0.47 (ff_cold, bench amplifier_ac) | met | extracted C; extracted RC | CI |
 | peaking_low | at most 1 dB | 0.00 | up to 0.38 (ff_cold) | met | extracted C | CI |
 | noise, output rms over the SPE peak, high range (.noise estimate) | at most 3% | 0.97 | up to 1.11 (ss_hot) | met | extracted C | CI |
 | jitter, sigma at half a photoelectron (.noise estimate over slope) | at most 50 ps | 17.8 | 13.9 (ff_cold) to 24.0 (ss_hot) | met | extracted C | CI |
@@ -129,6 +129,8 @@ Every row of the specification, from the last full CI run (run CI) unless the ru
 | spectrum, valley over second peak, mean of 3 photons | at most 0.5 | 0 | 0 at every corner | met | model | CI |
 | bw_high of the drawn amplifier alone | at least 80 MHz | 110 | 84.5 (ss_hot) to 134 (ff_cold) | met, SIGNOFF PASS | extracted RC | CI |
 | linearity, held peak 1 to 8 PE, low range, whole channel around the drawn amplifier | at most 3% | 1.30 | tt only | met, SIGNOFF PASS | extracted RC | CI |
+
+The .noise estimates of the noise and jitter rows include the thermal noise of the 1 kohm state resistor in the bench SiPM model's firing branch, which a quiescent cell does not make, so they overstate the channel's own noise.
 
 The drawn amplifier alone reads 1985 / 246.5 ohm at tt and 1776 to 2228 / 220.6 to 279.5 ohm over the corners (high / low range, extracted RC, run CI). That is the channel figure plus the feedback wiring that the capacitance-only extraction leaves out. The linearity row of the drawn amplifier's configuration runs the linearity deck of the channel around the rc extraction, with the other four blocks as schematics. There the wiring reaches the idle level that the comparator's replica must match, and one photoelectron holds 8.18 mV with one timing pulse.
 
@@ -209,7 +211,7 @@ The channel bench at tt, one photoelectron in the high range and eight in the lo
 
 ![Channel bench events](plots/channel_events.png)
 
-Spectrum of the pulse peak at `vout` at a mean of 3 photons, with 2% spread in R_Q and 0.5% in breakdown, from the model fitted at tt (run M1, model). The channel's noise is added as a Gaussian of the rms from .noise (0.76 mV at tt), which is an estimate. Bins are 3.0 mV (a 25th of a photoelectron) and the curve is smoothed over 3 bins. The noise is about 1% of a photoelectron, so no event falls between the peaks at any corner. The 100,000-event record (run M2) gives the same: peaks at 77.2 and 149.9 mV, valley ratio 0.
+Spectrum of the pulse peak at `vout` at a mean of 3 photons, with 2% spread in R_Q and 0.5% in breakdown, from the model fitted at tt (run M1, model). The channel's noise is added as a Gaussian of the rms from .noise (0.76 mV at tt), which is an estimate and includes the bench SiPM model's firing-cell state resistor. Bins are 3.0 mV (a 25th of a photoelectron) and the curve is smoothed over 3 bins. The noise is about 1% of a photoelectron, so no event falls between the peaks at any corner. The 100,000-event record (run M2) gives the same: peaks at 77.2 and 149.9 mV, valley ratio 0.
 
 ![Photoelectron spectrum on the model](plots/spectrum.png)
 
@@ -274,7 +276,7 @@ The same sweep around the rc extraction of the amplifier (run D14, tt) gives 2.1
 
 A threshold must clear two things: the noise at `vout` and the static error between idle `vout` and the point where the comparator fires.
 
-- Noise. `vout` carries 0.68 to 0.83 mV rms in the high range over the corners and temperatures (runs D4 to D6, .noise estimate from 10 kHz to 10 GHz), and the preamp adds 0.36 mV rms referred to its input at tt (run D10). Their rms sum is 0.84 mV at tt, so a depth of 5 sigma is about 4.2 mV.
+- Noise. `vout` carries 0.68 to 0.83 mV rms in the high range over the corners and temperatures (runs D4 to D6, .noise estimate from 10 kHz to 10 GHz, which includes the thermal noise of the bench SiPM model's firing-cell state resistor and so overstates the channel's own noise), and the preamp adds 0.36 mV rms referred to its input at tt (run D10). Their rms sum is 0.84 mV at tt, so a depth of 5 sigma is about 4.2 mV.
 - Static error at the nominal corners. With no mismatch the comparator fires once the pin current falls below 0.75 to 1.29 uA (table above), so it fires 1.6 to 3.1 mV before `vout` reaches the threshold node. Part of this is deliberate: a 3 uA current in the comparator's preamp moves its fire point about 2 mV above the pin node, so the 3 uA low-range setting acts near half a low-range photoelectron (Leading-edge comparator and bias mirror, Design).
 - Static error under mismatch. Over the 16 fixed-seed samples at tt (run D13) the fire point spreads from -6.73 to +5.77 uA in the high range and -3.73 to +2.27 uA in the low range, which is -14.9 to +12.7 mV and -8.2 to +5.0 mV of depth (sigma 6.5 and 3.5 mV). The depth per uA stays within 2.18 to 2.21 mV. The error is the sum of idle `vout` against the comparator's replica, the preamp offset and the later stages; in the high range the amplifier's mirror mismatch, times the 2 kohm feedback resistor, adds to the first part.
 
