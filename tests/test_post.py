@@ -3,6 +3,7 @@ import pytest
 
 from measure import post, signals
 from rawwriter import write_raw
+from test_blocks import printed
 
 
 def test_spice_numbers():
@@ -69,10 +70,10 @@ def test_linearity_reads_each_count(monkeypatch, tmp_path, capsys):
     linearity_run(tmp_path, held, edges)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main(["linearity"]) == 0
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert float(printed["held_1pe_mv"]) == pytest.approx(0.09, rel=1e-3)
-    assert float(printed["held_8pe_mv"]) == pytest.approx(67.2, rel=1e-3)
-    assert [float(printed[f"pulses_{count}pe"]) for count in counts] == [0, 1, 1, 2, 1, 1, 1, 1]
-    assert float(printed["linearity_pct"]) == pytest.approx(signals.line_deviation_pct(counts, held), rel=1e-4)
-    assert float(printed["linearity_pct"]) > 90
-    assert float(printed["vout_linearity_pct"]) == pytest.approx(float(printed["linearity_pct"]), rel=1e-3)
+    figures = printed(capsys)
+    assert figures["held_1pe_mv"] == pytest.approx(0.09, rel=1e-3)
+    assert figures["held_8pe_mv"] == pytest.approx(67.2, rel=1e-3)
+    assert [figures[f"pulses_{count}pe"] for count in counts] == [0, 1, 1, 2, 1, 1, 1, 1]
+    assert figures["linearity_pct"] == pytest.approx(signals.line_deviation_pct(counts, held), rel=1e-4)
+    assert figures["linearity_pct"] > 90
+    assert figures["vout_linearity_pct"] == pytest.approx(figures["linearity_pct"], rel=1e-3)

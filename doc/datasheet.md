@@ -66,7 +66,7 @@ Every figure below names its view and its run.
 
 | View | Meaning |
 |---|---|
-| extracted C | `cfa_tia` from Magic's capacitance-only extraction of the drawn GDS, the other four blocks from their schematics with estimated wire loads. The extraction carries no wire resistance, so the transimpedance reads low by the feedback wiring (8.93 ohm high, 2.24 ohm low at typical metal, from the layout script). The missing wiring also moves the peaking and the photoelectron peak. The rc extraction peaks up to 0.47 dB (high range) and 0.09 dB (low range) at ff_cold, against 0.20 and 0.38 dB here, and in one channel run at tt before the repair of the input buffer's wiring its high-range photoelectron was 75.6 mV against 78.0 mV (cfa_tia design notes). |
+| extracted C | `cfa_tia` from Magic's capacitance-only extraction of the drawn GDS, the other four blocks from their schematics with estimated wire loads. The extraction carries no wire resistance, so the transimpedance reads low by the feedback wiring (8.93 ohm high, 2.24 ohm low at typical metal, from the layout script). The missing wiring also moves the peaking (see the peaking_high row) and the photoelectron peak (cfa_tia design notes, Open points). |
 | extracted RC | `cfa_tia` from its rc extraction (configuration of the drawn amplifier): alone with the full bench SiPM and the channel's load on `vout` (bench amplifier_ac), and inside the whole channel with the other four blocks from their schematics (linearity bench and run D14) |
 | model | the Verilog-A amplifier model and the spectrum drawn from it |
 
@@ -90,7 +90,7 @@ Every figure below names its view and its run.
 | M1 | `signoff sim signoff/channel.toml model --corner tt --out build/model/record`, the model bench of CI at tt, made by `make datasheet` | build/model/record |
 | M2 | `make spectrum-long` (100,000 events from a model run at tt) and `make model-linearity` | build/model/record |
 
-D1 to D13 are in the extracted C view and D14 in the extracted RC view. In the `--at temp` runs the corner keeps its process, supply and passives and only the temperature moves, so the ss run at -20 C is the ss_cold corner and the ff run at -20 C is ff_cold. `bench/datasheet.toml` is a short configuration that includes `signoff/channel.toml` and adds three datasheet benches: the decks `bench/datasheet_second_pulse.sp` and `bench/datasheet_threshold.sp`, and the power bench at every corner (the power rows judge tt alone). It holds no row of its own, and D13 draws the same 16 fixed seeds as CI. `bench/datasheet_rc.toml` includes `signoff/cfa_tia.toml` and adds the threshold deck, for D14. The plots come from `python3 -m measure.plots datasheet` on the folders above.
+D1 to D13 are in the extracted C view and D14 in the extracted RC view. In the `--at temp` runs the corner keeps its process, supply and passives and only the temperature moves, so the ss run at -20 C is the ss_cold corner and the ff run at -20 C is ff_cold. `bench/datasheet.toml` is a short configuration that includes `signoff/channel.toml` and adds three datasheet benches: the decks `bench/datasheet_second_pulse.sp` and `bench/datasheet_threshold.sp`, and the power bench at every corner (the power rows judge tt alone). It also runs `bench/idle.sp`, the idle levels that the amplifier's design notes compare. It holds no row of its own, and D13 draws the same 16 fixed seeds as CI. `bench/datasheet_rc.toml` includes `signoff/cfa_tia.toml` and adds the threshold deck, for D14, and the idle deck. The plots come from `python3 -m measure.plots datasheet` on the folders above.
 
 ## Results against the specification
 

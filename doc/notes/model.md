@@ -71,6 +71,8 @@ With a linear amplifier the `vout` peak bends by only 0.66%, so the SiPM's own s
 - An open-loop fit (loop broken at `fb` with 1 H and 1 F) was tried for the forward path. With the loop open `hiz` swings so far that its coupling back into the anode dominates the anode impedance below 10 MHz in the high range, so the open-loop curves do not describe the closed amplifier. A pole-zero pair at `hiz` did not lower the closed-loop residual either. Both were dropped.
 - The first step runs carried the transistor load and took 40 s each, 7.5 minutes a corner in all. The step runs now take the fitted load network and the whole bench about 1.5 minutes a corner. A single capacitor for the load read the SPE 2.8% high against the transistor load; the capacitor with a series RC agrees within 0.1%.
 
+- Once the linearity post read the supply from the deck that ran, `make model-linearity` stopped with "the deck sets no vdd", because its deck took the corner from an included header. `model/linearity.py` now writes the header into the deck.
+
 ## Planted fault
 
 `tests/faults/starved_amplifier_bias.patch` draws the diode of the amplifier's NMOS bias line in `bias_mirror` at 16u instead of 4u, so every NMOS bias unit of `cfa_tia` runs at about a quarter of its current. `bias_mirror` stays a schematic, so the patch reaches the netlist that the model bench fits. In hand runs of the patched copy the fitted `rin` rose from 113.5 to 161.9 ohm at tt and from 143.7 to 268.7 ohm at ss_hot, and the model peaked by 2.9 and 2.8 dB. The fault is held to the row model_peak_high.
