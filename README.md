@@ -67,7 +67,7 @@ In the channel the amplifier `cfa_tia` is simulated from its capacitance-only ex
 | SPE peak of the model against the transistors, high range | within 10% | 3.07 | 1.93 (ff_cold) to 5.37 (ss_hot) | met |
 | Valley over the second peak of the spectrum, mean of 3 photons (model) | at most 0.5 | 0 | 0 at every corner | met |
 
-The channel's transimpedance reads low by the metal and vias in series with each feedback path, which the capacitance-only extraction leaves out. The drawn amplifier's own configuration (`signoff run signoff/cfa_tia.toml`, SIGNOFF PASS) simulates the rc extraction with the same SiPM and load. It reads 1985 / 246.5 ohm at tt and 1776 to 2228 / 220.6 to 279.5 ohm over the corners (high / low range), with 84.5 MHz of high-range bandwidth at ss_hot. The same configuration runs the linearity deck with the whole channel around the rc extraction, where wire drops in the amplifier reach the idle level that the comparator's replica must match. There the held-peak linearity reads 1.30% and one low-range photoelectron gives one timing pulse (its own rows linearity and linearity_1pe_pulses). The layout script's own sum of that wiring is 2.24 ohm (low range) and 8.93 ohm (high range) at typical metal. The missing wiring also moves the peaking and the photoelectron peak, and `doc/datasheet.md` gives the drawn amplifier's peaking beside the channel's. The channel keeps the capacitance-only extraction because the rc netlist makes the channel bench three times slower.
+The channel's transimpedance reads low by the metal and vias in series with each feedback path, which the capacitance-only extraction leaves out. The drawn amplifier's own configuration (`signoff run signoff/cfa_tia.toml`, SIGNOFF PASS) simulates the rc extraction with the same SiPM and load. It reads 1985 / 246.5 ohm at tt and 1776 to 2228 / 220.6 to 279.5 ohm over the corners (high / low range), with 84.5 MHz of high-range bandwidth at ss_hot. The same configuration runs the linearity deck with the whole channel around the rc extraction, where wire drops in the amplifier reach the idle level that the comparator's replica must match. There the held-peak linearity reads 1.29 to 1.30% and one low-range photoelectron gives one timing pulse (its own rows linearity and linearity_1pe_pulses). The layout script's own sum of that wiring is 2.24 ohm (low range) and 8.93 ohm (high range) at typical metal. The missing wiring also moves the peaking and the photoelectron peak, and `doc/datasheet.md` gives the drawn amplifier's peaking beside the channel's. The channel keeps the capacitance-only extraction because the rc netlist makes the channel bench three times slower.
 
 The project's own rows, from the same run:
 

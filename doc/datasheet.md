@@ -128,7 +128,7 @@ Every row of the specification, from the last full CI run (run CI) unless the ru
 | model_agreement, SPE peak of the model against the transistors | at most 10% | 3.07 | 1.93 (ff_cold) to 5.37 (ss_hot) | met | model against extracted C | CI |
 | spectrum, valley over second peak, mean of 3 photons | at most 0.5 | 0 | 0 at every corner | met | model | CI |
 | bw_high of the drawn amplifier alone | at least 80 MHz | 110 | 84.5 (ss_hot) to 134 (ff_cold) | met, SIGNOFF PASS | extracted RC | CI |
-| linearity, held peak 1 to 8 PE, low range, whole channel around the drawn amplifier | at most 3% | 1.30 | tt only | met, SIGNOFF PASS | extracted RC | CI |
+| linearity, held peak 1 to 8 PE, low range, whole channel around the drawn amplifier | at most 3% | 1.29 to 1.30 | tt only | met, SIGNOFF PASS | extracted RC | CI |
 
 The .noise estimates of the noise and jitter rows include the thermal noise of the 1 kohm state resistor in the bench SiPM model's firing branch, which a quiescent cell does not make, so they overstate the channel's own noise.
 

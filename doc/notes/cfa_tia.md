@@ -136,7 +136,7 @@ The first cut (schematic, hand ngspice runs with the full bench SiPM, 150 fF on 
 - **Port labels off their metal.** LVS first found `vbn` and `vbp` without their gates, because each trunk reached only one 0.29 um track and the label sat 0.4 um below its top. Every port trunk now extends 1 um on either side of its label.
 - **nBuLay between well taps.** DRC gave NBL.c (3.2 um of PWell between nBuLay of different nets), because the ntap1 PCell draws nBuLay and the taps of neighbouring wells were 2.9 um apart. Wells of different nets in one row are now 4 um apart.
 - **Range driver replaced while drawing.** The make-before-break driver (16 small MOS, five long rppd and five cap_cmim) replaced xdn0 to xdp2 during the drawing, and LVS failed until it was drawn too. Its MOS sit in two rows whose strips rise to one level per net, and its rppd are folded into segments.
-- **Input buffer idling off its schematic.** With the rc extraction the anode and `vout` idled 4.4 mV above the schematic in both ranges (1.3553 against 1.3509 V at tt, low range, reset held: `bench/idle.sp` by `signoff sim bench/datasheet_rc.toml idle --corner tt --samples 0`, and the same with `bench/datasheet.toml` and `--schematic`). The comparator's replica copies the schematic, so at 3 uA the comparator acted 9.3 mV below idle instead of 4.9 mV (fire point -1.23 uA, the sweep of run D14 in the datasheet), and in the linearity deck around the rc extraction one photoelectron gave no `tpulse` and held 0.10 mV, so the row read 97.9% (`signoff sim signoff/cfa_tia.toml linearity --corner tt --samples 0`). The followers' bias currents (250 uA from xmp1b, 240 uA into xmn1b) ran along the `gn` and `gp` trunks past the taps of the xmn2 and xmp2 gates, which sat 12.6 mV above the xmp1 source and 11.0 mV below the xmn1 source (node voltages read by hand from the operating point of the rc netlist). With the gates alone moved to a separate feed they sat within 0.13 mV of the sources, but idle stayed 1.8 mV high (`bench/idle.sp`), because xmp1's well was still tied to the bias trunk and raised the follower's source by 3.0 mV. With the well on the feed as well (see Layout above) idle `vout` is 1.3512 V, 0.2 mV from the schematic, the comparator fires at +0.77 uA as in the capacitance-only view, and the linearity deck around the rc extraction counts and holds one photoelectron (8.18 mV) and reads 1.30%. The capacitance-only extraction has no wire resistance, so the channel benches never showed this. The rows linearity and linearity_1pe_pulses of the amplifier's configuration now run that deck on every CI run.
+- **Input buffer idling off its schematic.** With the rc extraction the anode and `vout` idled 4.4 mV above the schematic in both ranges (1.3553 against 1.3509 V at tt, low range, reset held: `bench/idle.sp` by `signoff sim bench/datasheet_rc.toml idle --corner tt --samples 0`, and the same with `bench/datasheet.toml` and `--schematic`). The comparator's replica copies the schematic, so at 3 uA the comparator acted 9.3 mV below idle instead of 4.9 mV (fire point -1.23 uA, the sweep of run D14 in the datasheet), and in the linearity deck around the rc extraction one photoelectron gave no `tpulse` and held 0.10 mV, so the row read 97.9% (`signoff sim signoff/cfa_tia.toml linearity --corner tt --samples 0`). The followers' bias currents (250 uA from xmp1b, 240 uA into xmn1b) ran along the `gn` and `gp` trunks past the taps of the xmn2 and xmp2 gates, which sat 12.6 mV above the xmp1 source and 11.0 mV below the xmn1 source (node voltages read by hand from the operating point of the rc netlist). With the gates alone moved to a separate feed they sat within 0.13 mV of the sources, but idle stayed 1.8 mV high (`bench/idle.sp`), because xmp1's well was still tied to the bias trunk and raised the follower's source by 3.0 mV. With the well on the feed as well (see Layout above) idle `vout` is 1.3512 V, 0.2 mV from the schematic, the comparator fires at +0.77 uA as in the capacitance-only view, and the linearity deck around the rc extraction counts and holds one photoelectron (8.18 mV) and reads 1.29 to 1.30% over three runs, whose rc extractions differ in the fourth digit of their figures. The capacitance-only extraction has no wire resistance, so the channel benches never showed this. The rows linearity and linearity_1pe_pulses of the amplifier's configuration now run that deck on every CI run.
 - **A mismatched layout still simulates.** With the planted fault `signoff extract` reports the mismatch and writes no netlist, but a bench run extracts the patched layout anyway and reads zt_high = 1007 ohm at tt. The fault is therefore caught by the row and not by LVS.
 
 ## Open points

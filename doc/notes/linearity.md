@@ -11,10 +11,10 @@ The row depends on the time step. On the cells of that time at tt (extracted amp
 | Held-peak linearity, low range | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|
 | linearity_pct, capacitance-only extraction (%) | 1.65 | not run | not run | not run | at most 3, at tt |
-| linearity_pct, rc extraction (%) | 1.30 | not run | not run | not run | at most 3, at tt |
+| linearity_pct, rc extraction (%) | 1.29 to 1.30 | not run | not run | not run | at most 3, at tt |
 | held at 1 PE, rc extraction (mV) | 8.18, with one timing pulse | not run | not run | not run | |
 
-Both come from run `final` (the last whole `make test` run on the project, 100 ps steps, the other blocks as schematics): the first from `signoff run signoff/channel.toml`, the second and third from `signoff run signoff/cfa_tia.toml`, whose rows linearity and linearity_1pe_pulses run the same deck around the amplifier's rc extraction. The rc view carries the wiring drops that set the amplifier's idle level against the comparator's replica (cfa_tia design notes, Failures and fixes, Input buffer idling off its schematic). The comparator reaches this row through the latch timing, through its switching on the supply and bias lines (about 1% of the 8 PE ratio, cfa_tia design notes, Failures and fixes) and through its input pair's gate capacitance on `vout`; the row read 1.57% before the comparator's preamp pair was enlarged and 1.66% after (1.65% on the present layout).
+Both come from run `final` (the last whole `make test` run on the project, 100 ps steps, the other blocks as schematics): the first from `signoff run signoff/channel.toml`, the second and third from `signoff run signoff/cfa_tia.toml`, whose rows linearity and linearity_1pe_pulses run the same deck around the amplifier's rc extraction. The rc range covers run `final` and two CI runs, whose extractions differ in the fourth digit. The rc view carries the wiring drops that set the amplifier's idle level against the comparator's replica (cfa_tia design notes, Failures and fixes, Input buffer idling off its schematic). The comparator reaches this row through the latch timing, through its switching on the supply and bias lines (about 1% of the 8 PE ratio, cfa_tia design notes, Failures and fixes) and through its input pair's gate capacitance on `vout`; the row read 1.57% before the comparator's preamp pair was enlarged and 1.66% after (1.65% on the present layout).
 
 ## Failures and fixes
 
